@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Command bench of the whole circuit: osc20k, osc200k, ripple and tune.
+
+Each trial is its own ngspice run (d_cosim starts once per process) of the
+same circuit text: the model header and the cells from the sign-off tool
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the levels above (taco, quadsine, the
+sequencer in d_cosim) and benches/quadsine_tb.sp, followed by the trial's
+.param lines. Only parameters differ between trials, so a mismatch seed
+draws the same devices in every one.
+
+osc/ripple: two short trials fix VTUNE by the converter's law
+    dV = (VT / k) ln(f_target / f),  k = 0.22,
+then the final run goes from EN to the end with a +5% VREF step; its
+figures come from measure.osc, and none but f_khz is printed unless f is
+within 2% of the target.
+tune: one short run at each end of the VTUNE range; f from the phase of
+(V1, V2) over the first periods after release (measure.phase_frequency),
+and the least collector-emitter voltage of the converter's HBTs.
+"""
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import measure  # noqa: E402
+
+K_DIVIDER = 0.22          # expvi's attenuation k = 22k / (78k + 22k)
+BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
+VTUNE_GUESS = {20e3: 0.64, 200e3: 0.86}
+RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
+COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
+
+
+def vt_at(temp_c):
+    """Thermal voltage kT/q at temp_c, in V."""
+    return BOLTZMANN_Q * (temp_c + 273.15)
+
+
+def next_vtune(vtune, f_now, f_target, temp_c, lo=0.05, hi=1.1):
+    """VTUNE that moves f_now to f_target by the exponential law, clamped."""
+    if not (f_now > 0 and f_target > 0):
+        raise ValueError(f"frequencies must be positive: {f_now}, {f_target}")
+    step = vt_at(temp_c) / K_DIVIDER * math.log(f_target / f_now)
+    return min(hi, max(lo, vtune + step))
+
+
+def circuit_text(run_dir):
+    """The levels above the leaf cells, with the sequencer's compiled file linked here."""
+    vvp = ROOT / "build/rtl/quadsine_seq.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"missing {vvp}: run make first")
+    link = run_dir / "seq.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+    parts = []
+    for name in ("seq_cosim.sp", "taco.sp", "quadsine.sp"):
+        text = (ROOT / "circuits" / name).read_text()
+        parts.append(text.replace("$ROOT/build/rtl/quadsine_seq.vvp", "./seq.vvp"))
+    parts.append((ROOT / "circuits/seq_logic_cosim.sp").read_text().replace(".include seq_cosim.sp", ""))
+    return "\n".join(parts)
+
+
+def write_deck(run_dir, name, params):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    bench = (ROOT / "benches/quadsine_tb.sp").read_text().split("\n", 1)[1]
+    lines = [f"* quadsine {name}", f'.include "{header}"', f'.include "{netlist}"', circuit_text(run_dir), bench]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines.append(".end")
+    path = run_dir / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(run_dir, name, params, minutes):
+    """One ngspice run in its own folder; returns the folder."""
+    folder = run_dir / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, name, params)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
+    if done.returncode != 0 or bad or not (folder / "run.txt").is_file():
+        print(f"# {name}: ngspice failed (exit {done.returncode}): {bad[:3]}", file=sys.stderr)
+        sys.exit(1)
+    return folder
+
+
+def record(folder):
+    t, sig = measure.load_wrdata(folder / "run.txt", COLS)
+    return t, sig
+
+
+def release_frequency(folder, t_rel, t_stop):
+    """f of the loop from the phase of (V1, V2) between release and t_stop."""
+    t, s = record(folder)
+    v1 = s["outi_p"] - s["outi_n"]
+    v2 = s["outq_p"] - s["outq_n"]
+    return measure.phase_frequency(t, v1, v2, t_rel, t_stop)
+
+
+def times(f_target):
+    """t_en, release, step, stop and the largest step for a target frequency."""
+    period = 1.0 / f_target
+    t_en = 10e-6
+    t_rel = t_en + RST_LEN
+    settle = max(60 * period, 0.4e-3)       # 2 ms at 20 kHz is 40 periods
+    t_step = t_rel + settle + 25 * period
+    t_stop = t_step + max(30 * period, 0.15e-3)
+    return t_en, t_rel, t_step, t_stop, min(period / 200, 0.25e-6)
+
+
+def osc(args):
+    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vref = 0.2
+    t_en, t_rel, t_step, t_stop, tmax = times(args.f)
+    base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "t_clkoff": t_rel + 20e-6, "tmax": tmax,
+            "ripple": 0.05 if args.ripple else 0}
+    vtune = VTUNE_GUESS[args.f]
+    t_trial = t_rel + 6 / args.f
+    for trial in (1, 2):
+        folder = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial}, args.minutes)
+        f_now = release_frequency(folder, t_rel + 1 / args.f, t_trial)
+        print(f"# trial {trial}: vtune = {vtune:.5f} V, f = {f_now / 1e3:.4f} kHz")
+        vtune = next_vtune(vtune, f_now, args.f, temp)
+    print(f"vtune_v = {vtune:.6g}")
+    folder = run(run_dir, "final", base | {"vtune": vtune, "t_step": t_step, "t_stop": t_stop}, args.minutes)
+    cmd = [sys.executable, "-m", "measure.osc", str(folder / "run.txt"), "--cols", ",".join(COLS),
+           "--vref-mv", str(vref * 1e3), "--t-en", str(t_en), "--t-step", str(t_step), "--t-end", str(t_stop),
+           "--f0", str(args.f)]
+    if args.ripple:
+        cmd += ["--spur"]
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    return done.returncode
+
+
+def tune(args):
+    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    t_en, t_rel = 10e-6, 10e-6 + RST_LEN
+    found = {}
+    for name, vtune, window in (("lo", 0.1, 1.0e-3), ("hi", 1.0, 20e-6)):
+        t_stop = t_rel + window
+        folder = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
+                                                "t_clkoff": t_rel + 20e-6, "tmax": 0.1e-6}, args.minutes)
+        found[name] = release_frequency(folder, t_rel + 2e-6, t_stop)
+        if name == "hi":
+            t, aux = measure.load_wrdata(folder / "aux.txt", ["rst", "c1", "c2", "vctl", "vbal"])
+            settled = t > t_rel
+            # Both emitters are at vss: Vce is the collector's voltage (Q1: c1, Q2: c2).
+            found["vce"] = min(aux["c1"][settled].min(), aux["c2"][settled].min())
+    print(f"f_lo_khz = {found['lo'] / 1e3:.6g}")
+    print(f"f_hi_khz = {found['hi'] / 1e3:.6g}")
+    print(f"vce_min_mv = {found['vce'] * 1e3:.6g}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("mode", choices=["osc", "tune"])
+    parser.add_argument("--f", type=float, default=20e3, help="target frequency, Hz (osc)")
+    parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
+    parser.add_argument("--minutes", type=float, default=10, help="limit of one ngspice run")
+    args = parser.parse_args()
+    return osc(args) if args.mode == "osc" else tune(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
