@@ -1,6 +1,13 @@
-# quadsine: build everything from source, then judge it.
-.PHONY: all rtl gates test signoff main clean
+# quadsine: build everything from source, run the main job, run the tests.
+#   make main   set-up, build, the whole circuit at 20 kHz, typical corner
+#   make test   set-up, build, the measurements' and the sequencer's tests
+#   make all    build: the sequencer for d_cosim and its gate netlist
+.PHONY: all setup rtl gates main test clean
+
 all: rtl gates
+
+setup:
+	./scripts/setup.sh
 
 rtl:
 	$(MAKE) -s -C rtl
@@ -8,8 +15,13 @@ rtl:
 gates:
 	$(MAKE) -s -C rtl gates
 
-test:
+main: setup all
+	signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
+
+test: setup all
 	python3 -m pytest -q tests
+	$(MAKE) -s -C rtl test
+	bash tests/test_seq_cosim.sh
 
 clean:
 	rm -rf build

@@ -24,6 +24,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
@@ -33,6 +35,7 @@ BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
 VTUNE_GUESS = {20e3: 0.64, 200e3: 0.86}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
+AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
 
 def vt_at(temp_c):
@@ -83,8 +86,13 @@ def run(run_dir, name, params, minutes):
     folder.mkdir(parents=True, exist_ok=True)
     deck = write_deck(folder, name, params)
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            print(f"# {name}: ngspice ran past its limit of {minutes} minutes (a whole-circuit run may take 2.5)",
+                  file=sys.stderr)
+            sys.exit(1)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
     if done.returncode != 0 or bad or not (folder / "run.txt").is_file():
@@ -122,7 +130,7 @@ def osc(args):
     temp = float(os.environ["SIGNOFF_TEMP"])
     vref = 0.2
     t_en, t_rel, t_step, t_stop, tmax = times(args.f)
-    base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "t_clkoff": t_rel + 20e-6, "tmax": tmax,
+    base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "tmax": tmax,
             "ripple": 0.05 if args.ripple else 0}
     vtune = VTUNE_GUESS[args.f]
     t_trial = t_rel + 6 / args.f
@@ -151,10 +159,10 @@ def tune(args):
     for name, vtune, window in (("lo", 0.1, 1.0e-3), ("hi", 1.0, 20e-6)):
         t_stop = t_rel + window
         folder = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
-                                                "t_clkoff": t_rel + 20e-6, "tmax": 0.1e-6}, args.minutes)
+                                                "tmax": 0.1e-6}, args.minutes)
         found[name] = release_frequency(folder, t_rel + 2e-6, t_stop)
         if name == "hi":
-            t, aux = measure.load_wrdata(folder / "aux.txt", ["rst", "c1", "c2", "vctl", "vbal"])
+            t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
             settled = t > t_rel
             # Both emitters are at vss: Vce is the collector's voltage (Q1: c1, Q2: c2).
             found["vce"] = min(aux["c1"][settled].min(), aux["c2"][settled].min())
@@ -164,14 +172,54 @@ def tune(args):
     return 0
 
 
+def powerup(args):
+    """Supply ramps with EN tied to VDD through 1 kOhm: the wake-up must give
+    RST its full length after bias_ok, and READY must stay low (the run ends
+    long before the count of 32768 clocks). One run a ramp."""
+    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    early, seen, spans = 0, 1, []
+    for name, ramp in (("ramp10u", 10e-6), ("ramp1m", 1e-3)):
+        t_stop = ramp + 150e-6
+        folder = run(run_dir, name, {"vtune": VTUNE_GUESS[20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
+                                      "en_tied": 1, "tmax": 0.5e-6}, args.minutes)
+        t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
+        ready_hi = aux["ready"] > aux["vdd"] / 2
+        early |= int(ready_hi.any())
+        width = rst_width(t, aux["rst"], aux["en_int"], vdd)
+        spans.append(width)
+        print(f"# {name}: rst high for {width * 1e6:.4g} us after EN_INT, READY high: {bool(ready_hi.any())}")
+        if not width >= 60e-6:
+            seen = 0
+    print(f"ready_early = {early}")
+    print(f"rst_seen = {seen}")
+    print(f"rst_us = {min(spans) * 1e6:.6g}")
+    return 0
+
+
+def rst_width(t, rst, en_int, vdd):
+    """How long RST stayed high after EN_INT last rose, in s (0 if RST never
+    fell after EN_INT rose, nan if EN_INT never rose)."""
+    t = np.asarray(t)
+    on = np.flatnonzero((en_int[1:] > vdd / 2) & (en_int[:-1] <= vdd / 2))
+    if on.size == 0:
+        return float("nan")
+    t_on = t[on[-1] + 1]
+    after = t > t_on
+    falls = np.flatnonzero((rst[1:] < vdd / 2) & (rst[:-1] >= vdd / 2) & after[1:])
+    if falls.size == 0:
+        return 0.0
+    return float(t[falls[0] + 1] - t_on)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("mode", choices=["osc", "tune"])
+    parser.add_argument("mode", choices=["osc", "tune", "powerup"])
     parser.add_argument("--f", type=float, default=20e3, help="target frequency, Hz (osc)")
     parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
     parser.add_argument("--minutes", type=float, default=10, help="limit of one ngspice run")
     args = parser.parse_args()
-    return osc(args) if args.mode == "osc" else tune(args)
+    return {"osc": osc, "tune": tune, "powerup": powerup}[args.mode](args)
 
 
 if __name__ == "__main__":

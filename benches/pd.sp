@@ -27,7 +27,7 @@ cl4 outq_n vss 0.5p
 cl5 ready vss 10f
 .option method=gear reltol=1e-4
 .control
-tran 10n 30u
+tran 50n 30u
 * Mean over the last 20 whole clock periods.
 meas tran iavg avg i(vdd) from=10u to=30u
 let ipd_na = -iavg * 1e9

@@ -39,52 +39,66 @@
 .subckt detector vdd vss en enb rst ibias v1p v1n v2p v2n refh refl
 + hmaxp hmaxn hminp hminn hrefh hrefl cmp
 
+*---- digital inputs -------------------------------------------------
+* Each pin meets one inverter pair: the pins stay gate-only nets of a few
+* fF, and the many gates that en, enb and rst control hang on MOS-driven
+* local nets (a weakly driven pin net under many gates broke ngspice's
+* Newton at logic edges).
+xien1 vdd vss en  enx  det_inv
+xien2 vdd vss enx enl  det_inv2
+xieb1 vdd vss enb ebx  det_inv
+xieb2 vdd vss ebx enbl det_inv2
+xirs1 vdd vss rst rsx  det_inv
+xirs2 vdd vss rsx rstl det_inv2
+
 *---- bias --------------------------------------------------------------
 * ibias (2 uA) into an NMOS diode; unit sink W/L = 1u/2u carries 0.5 uA.
 * L = 2u for mirror output resistance; W/L = 2 keeps it near weak
 * inversion (Vgs about 0.3 V tt, 0.4 V ss_cold) so sinks need ~0.1 V.
-xmb0  vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb0 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * power-down clamp of the NMOS line (no floating gate in power-down)
-xmbc  vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbc vbn enbl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 rib   ibias vbn 1                        $ pin to diode (routing)
 * 1 uA into the PMOS diode that makes the follower line vbp; the en switch
 * sits on the drain side so it costs headroom, not mirror accuracy.
 xmbn1 nbp1 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbs1 vbp en nbp1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp0  vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbs1 vbp enl nbp1 vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * power-down clamp of the PMOS line
-xmpc  vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpc vbp enl vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * estimated wire loads of the two bias lines across the core
-cwbn  vbn vss 10f
-cwbp  vbp vss 10f
+cwbn vbn vss 10f
+cwbp vbp vss 10f
 
 *---- input followers ---------------------------------------------------
 * One per node; V2's two feed only the comparator, so I and Q see the
 * same gate load.
-xf1p vdd vss en vbp v1p  f1p  det_folp
-xf1n vdd vss en vbp v1n  f1n  det_folp
-xf2p vdd vss en vbp v2p  f2p  det_folp
-xf2n vdd vss en vbp v2n  f2n  det_folp
-xfr  vdd vss en vbp rin  frr  det_folp
+xf1p vdd vss enl vbp v1p f1p det_folp
+xf1n vdd vss enl vbp v1n f1n det_folp
+xf2p vdd vss enl vbp v2p f2p det_folp
+xf2n vdd vss enl vbp v2n f2n det_folp
+xfr vdd vss enl vbp rin frr det_folp
 * reference input switch: refh while the max side tracks (ad), refl while
 * the min side tracks (bd); NMOS at 0.3 to 0.6 V with the gate at vdd.
 xmrh rin muxh refh vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrl rin muxl refl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-crin rin vss 2f                          $ estimated wire load
+crin rin vss 2f $ estimated wire load
 
 *---- comparator and phase control --------------------------------------
-xcmp vdd vss en enb vbn f2p f2n cout det_cmp
-xctl vdd vss en vbp vbn rst cout cmp ph_a ph_b ph_ad ph_bd ph_wa ph_wb rr det_ctl
+xcmp vdd vss enl enbl vbn f2p f2n cout det_cmp
+xctl vdd vss rstl cout cmp ph_a ph_b ph_ad ph_bd rr det_ctl
 
 *---- switch drivers, one set per channel (equal loads, equal edges) ----
-xdp vdd  vss ph_a ph_b ph_ad ph_bd ph_wa ph_wb rr  gp1x gp1n gpcx gpcn gp2x gp2n dmp dmp2 det_drv
-xdn vdd  vss ph_a ph_b ph_ad ph_bd ph_wa ph_wb rr  gn1x gn1n gncx gncn gn2x gn2n dmn dmn2 det_drv
-xdr vdd  vss ph_a ph_b ph_ad ph_bd ph_wa ph_wb enb gr1x gr1n grcx grcn gr2x gr2n muxh muxl det_drv
+xdp vdd vss ph_a ph_b ph_ad ph_bd rr gp1x gp1n gpcx gpcn gp2x gp2n dmp dmp2 det_drv
+xdn vdd vss ph_a ph_b ph_ad ph_bd rr gn1x gn1n gncx gncn gn2x gn2n dmn dmn2 det_drv
+xrx1 vdd vss rr enbl rxb det_nor2
+xrx2 vdd vss rxb rxr det_inv
+xdr vdd vss ph_a ph_b ph_ad ph_bd rxr gr1x gr1n grcx grcn gr2x gr2n muxh muxl det_drv
 
 *---- hold channels ------------------------------------------------------
-xchp vdd vss enb vbn f1p gp1x gp1n gpcx gpcn gp2x gp2n hmaxp hminp det_chan
-xchn vdd vss enb vbn f1n gn1x gn1n gncx gncn gn2x gn2n hmaxn hminn det_chan
-xchr vdd vss enb vbn frr gr1x gr1n grcx grcn gr2x gr2n hrefh hrefl det_chan
+xchp vdd vss enbl vbn f1p gp1x gp1n gpcx gpcn gp2x gp2n hmaxp hminp det_chan
+xchn vdd vss enbl vbn f1n gn1x gn1n gncx gncn gn2x gn2n hmaxn hminn det_chan
+xchr vdd vss enbl vbn frr gr1x gr1n grcx grcn gr2x gr2n hrefh hrefl det_chan
 .ends detector
 
 *========================================================================
@@ -157,8 +171,8 @@ xmsw ts en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 * loads: diodes 1u/0.5u, cross-coupled 1.25u/0.5u (hysteresis)
 xmd1 o1 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd2 o2 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmx1 o1 o2 vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xmx2 o2 o1 vdd vdd sg13_lv_pmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmx1 o1 o2 vdd vdd sg13_lv_pmos w=1.1u l=0.5u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xmx2 o2 o1 vdd vdd sg13_lv_pmos w=1.1u l=0.5u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 * power-down: loads pulled to vdd so the mirror stage is off
 xmu1 o1 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmu2 o2 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -182,12 +196,10 @@ cwou out vss 3f
 *   a (c high): max side tracks, min side copied; b (c low): the reverse.
 * ad, bd are a and b delayed (~10 ns): a falls, then ad, then b rises, so
 * the max hold opens first, then its copy and the reference input switch
-* change, then the min side starts to track. wa, wb: copy windows.
+* change, then the min side starts to track.
 * rr: high while rst, and after rst falls until c first changes (a latch
 * holds c at rst's fall, an XOR sees the change, an SR latch keeps it).
-* While rr is high a starved ring oscillator stands in for c, so the
-* reference channel keeps alternating without a signal.
-.subckt det_ctl vdd vss en vbp vbn rst cout cmp pa pb pad pbd wa wb rr
+.subckt det_ctl vdd vss rst cout cmp pa pb pad pbd rr
 * comparator output to logic: c = not cout
 xi0  vdd vss cout c   det_inv
 xi1  vdd vss c    cb  det_inv
@@ -209,22 +221,11 @@ xr1  vdd vss y  rqb  rq det_nor2
 xr2  vdd vss rst rq  rqb det_nor2
 xr3  vdd vss rq  rrb det_inv
 xr4  vdd vss rrb rr  det_inv2
-* ring oscillator, three starved stages (75 nA from the bias lines into
-* ~0.2 pF: about 2 us a transition, a period near 11 us), enabled by rr
-* and en; only oen (low in power-down) reaches logic that stays powered.
-xo0  vdd vss rr  en  onb det_nand2
-xo6  vdd vss onb oen det_inv
-xo1  vdd vss vbp vbn oen o3 o1 det_rstg1
-xo2  vdd vss vbp vbn o1  o2 det_rstg
-xo3  vdd vss vbp vbn o2  o3 det_rstg
-* ce = rr ? o3 : c
-xm1  vdd vss oen o3  m1 det_nand2
-xm2  vdd vss rrb c   m2 det_nand2
-xm3  vdd vss m1  m2  ce det_nand2
-xm4  vdd vss ce  ceb det_inv
-* non-overlap generator
-xn1  vdd vss ceb pbd pa0 det_nor2
-xn2  vdd vss ce  pad pb0 det_nor2
+* non-overlap generator; held with both phases low while rr is high (every
+* switch is then closed by rr anyway), which also leaves its loop with a
+* single operating point
+xn1  vdd vss cb  pbd rr pa0 det_nor3
+xn2  vdd vss c   pad rr pb0 det_nor3
 xn3  vdd vss pa0 pa  det_buf
 xn4  vdd vss pb0 pb  det_buf
 xd1  vdd vss pa0 pa1 det_invd
@@ -233,20 +234,6 @@ xd3  vdd vss pa2 pad det_buf
 xd4  vdd vss pb0 pb1 det_invd
 xd5  vdd vss pb1 pb2 det_invd
 xd6  vdd vss pb2 pbd det_buf
-* copy windows: wa = a for its first ~0.8 us only (a starved delay), so an
-* output hold copies its buffer once the buffer has settled and then holds
-* for the rest of the phase too. Both outputs of a channel are then held
-* with the same pedestal whenever the PI looks; a hold that stayed on its
-* buffer all phase would differ from its partner by the switch's pedestal
-* (~1 mV), and the reference term, weighted 2, would not cancel it.
-xw1  vdd vss vbp vbn en pa  wa1 det_dly
-xw2  vdd vss wa1 wat det_inv
-xw3  vdd vss pa  wan det_inv
-xw4  vdd vss wan wat wa det_nor2
-xw5  vdd vss vbp vbn en pb  wb1 det_dly
-xw6  vdd vss wb1 wbt det_inv
-xw7  vdd vss pb  wbn det_inv
-xw8  vdd vss wbn wbt wb det_nor2
 .ends det_ctl
 
 *========================================================================
@@ -257,21 +244,19 @@ xw8  vdd vss wbn wbt wb det_nor2
 *   g1n = not(b or rx)   min hold tracks (PMOS)
 *   gcx = not(bd or rx)  buffer reads the max hold (PMOS)
 *   gcn = not(ad or rx)  buffer reads the min hold (PMOS)
-*   g2x = wb or rx       output max copies (NMOS), window at b's start
-*   g2n = wa or rx       output min copies (NMOS)
+*   g2x = b or rx        output max copies (NMOS), opens before gcx
+*   g2n = a or rx        output min copies (NMOS)
 *   ux = ad and not rx   reference input from refh (NMOS)
 *   un = bd or rx        reference input from refl (NMOS)
 * (ux, un drive the reference input switches; elsewhere they are loads
 * only, so the three channels' edges match.)
-.subckt det_drv vdd vss pa pb pad pbd wa wb rx g1x g1n gcx gcn g2x g2n ux un
+.subckt det_drv vdd vss pa pb pad pbd rx g1x g1n gcx gcn g2x g2n ux un
 xg1 vdd vss pa  rx g1x det_nor2
 xg2 vdd vss pb  rx g1n det_nor2
 xg3 vdd vss pbd rx gcx det_nor2
 xg4 vdd vss pad rx gcn det_nor2
-xg5 vdd vss wb  rx w2x det_nor2
-xg6 vdd vss wa  rx w2n det_nor2
-xga vdd vss w2x g2x det_inv
-xgb vdd vss w2n g2n det_inv
+xg5 vdd vss g1n g2x det_inv
+xg6 vdd vss g1x g2n det_inv
 xg7 vdd vss pad uxb det_inv
 xg8 vdd vss uxb rx ux det_nor2
 xg9 vdd vss gcx un det_inv
@@ -312,40 +297,17 @@ xp2 y b vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 xn1 y a m   vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn2 m b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends det_nand2
+.subckt det_nor3 vdd vss a b c y
+xp1 m1 a vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xp2 m2 b m1  vdd sg13_lv_pmos w=0.9u l=0.3u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xp3 y  c m2  vdd sg13_lv_pmos w=0.9u l=0.3u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xn1 y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn3 y c vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends det_nor3
 .subckt det_nor2 vdd vss a b y
 xp1 m a vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xp2 y b m   vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn1 y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xn2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends det_nor2
-* starved ring stage: 0.15u/2u copies of the unit mirrors (75 nA) charge
-* a 0.2 pF MOS load; the current tracks ibias, so the period does too.
-.subckt det_rstg vdd vss vbp vbn a y
-xps s1 vbp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp  y  a   s1  vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn  y  a   s2  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xns s2 vbn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc  vss y  vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends det_rstg
-* delay stage of the copy windows: as det_rstg1 with half the load (0.1 pF):
-* ~0.8 us to the next gate's threshold, recovered within 2 us
-.subckt det_dly vdd vss vbp vbn ena a y
-xps s1 vbp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp  y  a   s1  vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn  y  a   s3  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xne s3 ena s2  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xns s2 vbn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcl y  ena vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc  vss y  vss vss sg13_lv_nmos w=2u l=3.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-.ends det_dly
-* first stage: held high while ena is low (the clamp wins, the series NMOS
-* opens the pull-down)
-.subckt det_rstg1 vdd vss vbp vbn ena a y
-xps s1 vbp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp  y  a   s1  vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn  y  a   s3  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xne s3 ena s2  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xns s2 vbn vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcl y  ena vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc  vss y  vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends det_rstg1

@@ -7,9 +7,13 @@
 * start-up at 0.1 w0 and far more than the cells' own loss (go/Gm < 1/30).
 * Each of start and damp is split in halves on both node pairs, so V1 and V2
 * see equal loss (exact quadrature and equal I/Q amplitude when settled).
-.subckt lossctl vdd vss vpt vnt v1p v1n v2p v2n vctl vbal
-* Steering tail: NMOS 4u/4u from vnt (unit 4u/4u diode) = 1 Itune.
-xmst st vnt vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.subckt lossctl vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal
+* Steering tail: NMOS 4u/4u from vnt (unit 4u/4u diode) = 1 Itune, with a
+* minimum-L enable in series: in power-down the PMOS diodes above pull the
+* tail's drain to vdd, and an off 4u/4u NMOS leaks about 30 nA at ff_hot
+* (long-L NMOS leak about 8 nA/um there), a 1u/0.13u one about 2 nA.
+xmse st en sts vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst sts vnt vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Steering pair: wide, weak inversion; gates near 0.65 V (PMOS followers
 * in pi), source node near 0.3 V leaves the tail 0.3 V.
 xmss ds vctl st vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

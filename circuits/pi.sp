@@ -41,9 +41,12 @@ xdeb eb eb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 xia vi ea vss vss sg13_lv_nmos w=0.5u l=64u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Source: eb copied 1:1 into a PMOS diode (8u/2u), then 0.5u/16u (1/64 of
 * that diode's W/L... of 4: 1/128).
+* (The diode's source sits behind an enable PMOS: in power-down the off
+* 4u/4u NMOS below it would leak about 30 nA at ff_hot through the diode.)
 xib1 pb eb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xib2 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xib3 vi pb vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xibe pbs enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xib2 pb pb pbs vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xib3 vi pb pbs vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * C_PI: 10 pF of cap_cmim (82 um square, 6700 um2); bottom plate to vss.
 xcpi vi vss cap_cmim w=81.6u l=81.6u
 * ---- replica of ea at zero error, and the RST T-switch ----------------
@@ -66,8 +69,9 @@ xfbb vbal vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 xnb nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 rib ibpi nb 1
 xnc pbb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpbd pbb pbb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvt vt pbb vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpbe pbbs enb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpbd pbb pbb pbbs vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvt vt pbb pbbs vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * OTA: PMOS pair (VREF sits 0.2 V above vss), 4u/8u: narrow so that its
 * Vsg (about 0.5 V) lifts the tail far enough above vo (Ms's gate, about
 * 0.45 V) to keep xvb saturated (16u/4u in weak inversion left it 0.09 V

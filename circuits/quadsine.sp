@@ -69,7 +69,7 @@ xy3n ready readyb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 * ---- analog blocks ------------------------------------------------------
 xbias vdd vss enb1 bias_ok ibexp ibdet ibpi ibcm ibf bias
 xexp vdd vss en_int vtune ibexp ibf vpt vnt expvi
-xtaco vdd vss vpt vnt outi_p outi_n outq_p outq_n vctl vbal rst_a rstb_a ibcm vcm taco
+xtaco vdd vss en_int vpt vnt outi_p outi_n outq_p outq_n vctl vbal rst_a rstb_a ibcm vcm taco
 xdet vdd vss en_int en_intb rst_a ibdet outi_p outi_n outq_p outq_n refh refl
 + hmaxp hmaxn hminp hminn hrefh hrefl cmp detector
 xpi vdd vss en_int en_intb rst_a vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn

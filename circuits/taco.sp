@@ -9,12 +9,12 @@
 * at about +20 mV through its conductance; both scale with Itune, so the
 * release starts from the same state (V1 = 20 mV, V2 = 0) at every
 * frequency, whatever power-down left on the nodes.
-.subckt taco vdd vss vpt vnt v1p v1n v2p v2n vctl vbal rst rstb ibcm vcm
+.subckt taco vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal rst rstb ibcm vcm
 * Integrators: V2 drives V1 (+), V1 drives V2 (-).
 xota1 vdd vss vpt v2p v2n v1p v1n vcm ota
 xota2 vdd vss vpt v1n v1p v2p v2n vcm ota
 * Loss control on both node pairs.
-xloss vdd vss vpt vnt v1p v1n v2p v2n vctl vbal lossctl
+xloss vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal lossctl
 * 10 pF differential per pair: 2 x 5 pF (57.7 um square, 3333 um2 each).
 xc1a v1p v1n cap_cmim w=57.7u l=57.7u
 xc1b v1n v1p cap_cmim w=57.7u l=57.7u

@@ -21,8 +21,9 @@ consumer; they are zero in power-down.
 | cell | ports | job |
 |---|---|---|
 | bias | vdd vss en bias_ok ibexp ibdet ibpi ibcm ibf | beta multiplier, start-up, PD on en, bias_ok (Schmitt) |
-| expvi | vdd vss en vtune ibexp ibf vpt vnt vce1 vce2 | npn13G2 exponential converter; Itune lines |
-| ota | vdd vss vpt inp inn outp outn vcm | fully differential Gm cell, Gm proportional to its tail (from vpt), CMFB to vcm |
+| expvi | vdd vss en vtune ibexp ibf vpt vnt | npn13G2 exponential converter; Itune lines |
+| ota | vdd vss vpt inp inn outp outn vcm |
+| taco (level) | vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal rst rstb ibcm vcm | two ota, lossctl, the caps, VCM replica, reset clamp | fully differential Gm cell, Gm proportional to its tail (from vpt), CMFB to vcm |
 | lossctl | vdd vss vpt v1p v1n v2p v2n vctl vbal | start and damping OTAs on both node pairs, steered by vctl against vbal |
 | detector | vdd vss en enb rst ibias v1p v1n v2p v2n refh refl hmaxp hmaxn hminp hminn hrefh hrefl cmp | zero-crossing comparator on V2, buffered track/holds of V1's maximum and minimum, reference channel |
 | pi | vdd vss en enb rst vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn hrefh hrefl refh refl vctl vbal | OTA-C PI biased from Itune; VREF V-I stage making refh/refl |

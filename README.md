@@ -1,0 +1,86 @@
+# quadsine
+
+quadsine is a hard macro on IHP SG13G2: the amplitude-regulated
+quadrature sine source for the lock-in demodulator of a bioimpedance
+analyser. It delivers a 200 mVpp differential I and Q pair, tunable from
+2 kHz to 200 kHz by an exponential control voltage, from one 1.08 to 1.32 V
+supply over -20 to 85 C, with power-down and a defined wake-up.
+
+A 4OTA2C loop of weak-inversion multi-tanh OTAs on cap_cmim oscillates; a
+start OTA and a damping OTA, steered by the PI controller, set its net
+loss. An npn13G2 exponential converter makes the tuning current Itune that
+biases every OTA and the PI, so the loop dynamics scale with frequency. A
+maxima-sampling detector (a comparator on V2's zero crossings, buffered
+track/holds of V1's maximum and minimum) gives one amplitude sample per
+half cycle, compared with VREF (1 V/V) in an OTA-C PI loop. A
+beta-multiplier biases the fixed blocks; a SystemVerilog sequencer holds
+the loop in reset for 64 clocks after enable and raises READY 32768 clocks
+later.
+
+```
+          VTUNE                      VREF        CLK   EN
+            |                          |          |     |
+       +----v-----+  Itune copies  +---v----+  +--v-----v--+
+  EN ->|  expvi   |--------------->|   pi   |<-| sequencer |--> READY
+       | npn13G2  |---+----+       | OTA-C  |  | (SV)      |
+       +----^-----+   |    |       +---+----+  +-----------+
+            | Iref    |    |     VCTL  |  RST
+       +----+-----+   v    v           v
+  EN ->|   bias   | +-----------------------------+
+       | beta-mult| |            taco             |--> OUTI_P/N (V1)
+       +----------+ | 2 x ota (integrators) + C   |--> OUTQ_P/N (V2)
+                    | lossctl (start + damp OTAs) |
+                    +-----+-----------------+-----+
+                      V1  |                 | V2
+                    +-----v-----------------v-----+
+                    | detector: zero-cross cmp on |
+                    | V2, T/H of V1's max and min |--> held Vpp --> pi
+                    +-----------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic (transistors, no layout yet)
+and names the run that made it. The full table with every corner is
+written by the sign-off run into build/signoff/quadsine/spec/table.md.
+
+## Two commands
+
+Set-up and the main job (the whole circuit at 20 kHz, typical corner):
+
+    make main
+
+The tests (measurements, sequencer, planted faults):
+
+    make test
+
+Both install what they need first (scripts/setup.sh: the Python packages
+numpy, scipy, pytest and matplotlib; patch and make from Debian if they
+are missing).
+
+## Sign-off
+
+The project needs the `signoff` command (the project's sign-off tool,
+installed on the machine). CI runs `signoff run` on each configuration in
+signoff/ and prints signoff/pending, the list of every row and part not
+met or not built yet, each with its reason and best figure. The last line
+of a run is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that all that failed is on the pending list.
+
+Two things the benches do that a reader must know:
+- CLK is held low by the benches from 20 us after RST falls, so READY
+  (33 ms later) is never reached in a transistor run; the sequencer's own
+  bench in Icarus judges READY's count.
+- The ripple bench (50 mVpp of 1 MHz in series with VDD) stands for the
+  logic's supply noise, since the clock is held in the transistor runs.
+
+## Layout of the repository
+
+circuits/ (one block a file), benches/ (ngspice decks and the command
+benches' driver), measure/ (Python measurements and their tests), rtl/
+(the sequencer), tb/ (its Icarus bench), flow/ (the sequencer through the
+kit's OpenROAD flow), signoff/ (configuration, locked limits copy,
+pending), tests/ (cases, fixtures, planted faults), docs/ (datasheet,
+design notes, review table, plots).
