@@ -23,6 +23,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -85,6 +86,7 @@ def run(run_dir, name, params, minutes):
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = write_deck(folder, name, params)
+    start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -93,6 +95,7 @@ def run(run_dir, name, params, minutes):
             print(f"# {name}: ngspice ran past its limit of {minutes} minutes (a whole-circuit run may take 2.5)",
                   file=sys.stderr)
             sys.exit(1)
+    print(f"# run {name} took {time.monotonic() - start:.1f} s", flush=True)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
     if done.returncode != 0 or bad or not (folder / "run.txt").is_file():

@@ -32,5 +32,6 @@ tran 50n 30u
 meas tran iavg avg i(vdd) from=10u to=30u
 let ipd_na = -iavg * 1e9
 echo "ipd_na = $&ipd_na"
+rusage elapsed
 .endc
 .end

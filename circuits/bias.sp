@@ -75,17 +75,19 @@ xst5 sp okb vss vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xst6 sn okb vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Headroom replica of the tallest analog stack, the converter's reference
 * loop (a PMOS source from vdd into an npn13G2 base at Vbe, 0.76 V at
-* ss_cold): a 0.5 uA PMOS source into a diode-connected npn13G2. While VDD
-* is too low, the source leaves saturation and the HBT's current falls;
-* its HBT copy then loses to a 0.4 uA PMOS copy and okh goes high, which
-* holds bias_ok low. (npn13G2_5t with its thermal node on vss, as in
-* expvi: the 4-terminal model stalled transients.) So a slow supply ramp with EN high releases the
-* sequencer only once the analog stacks can work. (A PMOS-diode over NMOS
-* diode replica of the OTA stack, tried first, tripped at 0.56 V at tt:
-* the OTAs are not the tallest stack.)
+* ss_cold): a 0.5 uA PMOS source into two stacked NMOS diodes at a high
+* density (1u/4u each, about 0.35 V apiece), a stack about as tall as Vbe.
+* While VDD is too low, the source leaves saturation and the stack's
+* current falls; its copy from the lower diode then loses to a 0.4 uA PMOS
+* copy and okh goes high, which holds bias_ok low. So a slow supply ramp
+* with EN high releases the sequencer only once the analog stacks can
+* work. (A PMOS-diode over NMOS-diode replica of the OTA stack tripped at
+* 0.56 V at tt; an npn13G2 diode replica left the operating point with EN
+* low unsolved, the HBT at zero current.)
 xhr ha vbpd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xhq ha ha vss vss vss npn13G2_5t Nx=1
-xhm okh ha vss vss vss npn13G2_5t Nx=1
+xhq ha ha hb vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhq2 hb hb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhm okh hb vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhu okh vbpd vdd vdd sg13_lv_pmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 * NOR(okb, enb, okh) = bias_ok: high only with en high, the loop alive and
 * the headroom there.

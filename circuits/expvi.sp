@@ -20,7 +20,7 @@ xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * 'timestep too small' on an HBT at logic edges, with self-heating on
 * (NaN in its temperature limit) and off (selft=0) alike.
 * Reference device: eight emitters, so Q2 at the same Vbe carries an eighth.
-xq1 c1 vb1 vss vss vss npn13G2_5t Nx=8
+xq1 c1 vb1 vss vss npn13G2 Nx=8 selft=0
 * Follower closing the loop: vb1 up -> Ic1 up -> c1 down -> vb1 down.
 * W/L = 64u/0.5u keeps its Vsg near 0.3 V at 4 uA, so c1 = vb1 - Vsg
 * stays near 0.35 V (Q1 out of saturation).
@@ -35,7 +35,7 @@ xrb vb2 vb1 vss rsil w=0.5u l=1570u b=0
 * Tuning device; its collector reaches the diode through an enable NMOS
 * (2 mV drop at 2 uA), which opens in power-down so that a driven vtune
 * cannot draw supply current through Q2.
-xq2 c2 vb2 vss vss vss npn13G2_5t Nx=1
+xq2 c2 vb2 vss vss npn13G2 Nx=1 selft=0
 xsc2 c2s en c2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Unit diode of the tuning line: 8u/2u, weak inversion up to a few uA.
 xmpd c2s c2s vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
