@@ -3,7 +3,7 @@
 * 100 kOhm with 10 pF to vss on each node (an approximation of the
 * integrator nodes); each source is scaled and advanced by the RC's gain and
 * phase, so the nodes carry V1 = A cos(w t), V2 = -A sin(w t), A = 100 mV
-* (200 mVpp differential) around vcm. A replica of each V1 node (same source,
+* (200 mVpp differential) around VCM. A replica of each V1 node (same source,
 * same RC, one unswitched follower device as gate load) gives the
 * undisturbed waveform; the difference is the kick of the switching.
 * A run that stops early ends the deck with exit code 1 and no figures.
@@ -28,7 +28,6 @@
 *   ipd_det_na   power-down vdd current (mean of 20 to 30 us, en low from 1 us)
 .include ../circuits/detector.sp
 
-.param vcm = {vdd/3}            $ integrator common mode, 0.36 to 0.44 V
 .param amp = 0.1                $ differential peak of V1 and V2 at the nodes
 .param vref = 0.2               $ VREF; refh - refl = VREF/2
 .param fsig = 20e3
@@ -36,7 +35,7 @@
 .param tau = {100k*10p}
 .param twopi = 6.283185307
 .param ks = {sqrt(1 + (twopi*fsig*tau)**2)}
-.param phs = {atan(twopi*fsig*tau)*360/twopi}
+.param phr = {atan(twopi*fsig*tau)}
 
 vdd vdd 0 {vdd}
 
@@ -53,17 +52,24 @@ rrst rst_s rst 1k
 * bias current from the bias block (zero in power-down)
 iib 0 ibias pwl(0 2u 1u 2u 1.1u {2u*en_on})
 
+* common mode: a copy of the taco's VCM replica (0.5 uA into a 4u/4u NMOS
+* diode: 0.22, 0.29, 0.15 V at tt, ss_cold, ff_hot)
+ivcm 0 vcm 0.5u
+xvcm vcm vcm 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cvcm vcm 0 1p
+
 * reference pair at the V1 common mode, through 1 kOhm
-vrh refh_s 0 {vcm + vref/2}
-vrl refl_s 0 {vcm}
+brh refh_s 0 v = v(vcm) + vref/2
+brl refl_s 0 v = v(vcm)
 rrh refh_s refh 1k
 rrl refl_s refl 1k
 
-* V1 = A cos(wt), V2 = -A sin(wt) at the nodes
-vs1p s1p 0 sin({vcm} {ks*amp/2} {fsig} 0 0 {90+phs})
-vs1n s1n 0 sin({vcm} {ks*amp/2} {fsig} 0 0 {270+phs})
-vs2p s2p 0 sin({vcm} {ks*amp/2} {fsig} 0 0 {180+phs})
-vs2n s2n 0 sin({vcm} {ks*amp/2} {fsig} 0 0 {phs})
+* V1 = A cos(wt), V2 = -A sin(wt) at the nodes (sources scaled and
+* advanced by the RC's gain and phase)
+bs1p s1p 0 v = v(vcm) + ks*amp/2*cos(twopi*fsig*time + phr)
+bs1n s1n 0 v = v(vcm) - ks*amp/2*cos(twopi*fsig*time + phr)
+bs2p s2p 0 v = v(vcm) - ks*amp/2*sin(twopi*fsig*time + phr)
+bs2n s2n 0 v = v(vcm) + ks*amp/2*sin(twopi*fsig*time + phr)
 r1p s1p v1p 100k
 r1n s1n v1n 100k
 r2p s2p v2p 100k
@@ -96,7 +102,7 @@ cl5 hrefh 0 50f
 cl6 hrefl 0 50f
 ccmp cmp 0 5f
 
-.option method=gear reltol=1e-4 rshunt=1e14
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e14
 .save v(vdd) v(v1p) v(v1n) v(v2p) v(v2n) v(q1p) v(q1n) i(vdd)
 + v(hmaxp) v(hmaxn) v(hminp) v(hminn) v(hrefh) v(hrefl) v(cmp)
 + v(xdut.gp1x) v(xdut.gp1n)

@@ -118,14 +118,16 @@ def release_frequency(folder, t_rel, t_stop):
 
 
 def times(f_target):
-    """t_en, release, step, stop and the largest step for a target frequency."""
+    """t_en, release, step, stop and the largest step for a target frequency.
+    The settled figures take the 20 cycles before the step, which comes 45
+    periods after release (2.25 ms at 20 kHz: past the 2 ms settling row);
+    15 periods after the step show its overshoot."""
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    settle = max(60 * period, 0.4e-3)       # 2 ms at 20 kHz is 40 periods
-    t_step = t_rel + settle + 25 * period
-    t_stop = t_step + max(30 * period, 0.15e-3)
-    return t_en, t_rel, t_step, t_stop, min(period / 200, 0.25e-6)
+    t_step = t_rel + max(45 * period, 0.3e-3)
+    t_stop = t_step + max(15 * period, 0.1e-3)
+    return t_en, t_rel, t_step, t_stop, min(period / 100, 0.5e-6)
 
 
 def osc(args):

@@ -25,7 +25,7 @@ cl2 outi_n vss 0.5p
 cl3 outq_p vss 0.5p
 cl4 outq_n vss 0.5p
 cl5 ready vss 10f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .control
 tran 50n 30u
 * Mean over the last 20 whole clock periods.

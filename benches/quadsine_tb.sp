@@ -45,7 +45,7 @@ cl2 outi_n vss 0.5p
 cl3 outq_p vss 0.5p
 cl4 outq_n vss 0.5p
 cl5 ready vss 10f
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .control
 set wr_singlescale
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vdd) v(xdut.cmp) v(xdut.rst_a) v(xdut.xexp.c1) v(xdut.xexp.c2) v(xdut.vctl) v(xdut.vbal) v(xdut.en_int) v(ready) v(vdd) v(clk)

@@ -1,5 +1,5 @@
 * expvi: exponential voltage-to-current converter that tunes the loop.
-* Two grounded-emitter npn13G2: Q1 at the reference current (Nx = 4 at
+* Two grounded-emitter npn13G2: Q1 at the reference current (Nx = 8 at
 * ibexp, about 0.5 uA), Q2 (Nx = 1) with its base at
 *   vb2 = vb1 + k (vtune - vb1),  k = 22k / (78k + 22k) = 0.22,
 * so Itune = Ic1/4 exp(k (vtune - vb1) / VT): about 2.8 decades over
@@ -14,11 +14,10 @@
 * enb for the power-down switches.
 xinp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Both HBTs are the kit's npn13G2_5t with the thermal node t on vss: the
-* device sits at the ambient temperature (at microamps its self-heating is
-* microkelvin). With the 4-terminal npn13G2 the transient stopped with
-* 'timestep too small' on an HBT at logic edges, with self-heating on
-* (NaN in its temperature limit) and off (selft=0) alike.
+* selft=0 on both HBTs: at microamps their self-heating is microkelvin,
+* and with it on the operating point met NaN in the thermal limit. (The
+* npn13G2_5t with its thermal node on vss left the operating point with EN
+* low unsolved, the HBTs at zero current.)
 * Reference device: eight emitters, so Q2 at the same Vbe carries an eighth.
 xq1 c1 vb1 vss vss npn13G2 Nx=8 selft=0
 * Follower closing the loop: vb1 up -> Ic1 up -> c1 down -> vb1 down.
