@@ -161,10 +161,10 @@ def tune(args):
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     t_en, t_rel = 10e-6, 10e-6 + RST_LEN
     found = {}
-    for name, vtune, window in (("lo", 0.1, 1.0e-3), ("hi", 1.0, 20e-6)):
+    for name, vtune, window, tmax in (("lo", 0.1, 0.2e-3, 0.5e-6), ("hi", 1.0, 20e-6, 0.05e-6)):
         t_stop = t_rel + window
         folder = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
-                                                "tmax": 0.1e-6}, args.minutes)
+                                                "tmax": tmax}, args.minutes)
         found[name] = release_frequency(folder, t_rel + 2e-6, t_stop)
         if name == "hi":
             t, aux = measure.load_wrdata(folder / "aux.txt", AUX)

@@ -9,7 +9,9 @@
 .subckt seq_logic clk en_int rst ready vdd vss
 xg clk en_int rst ready vdd vss seq_gates
 .ends seq_logic
-vdd vdd_src 0 {vdd}
+* VDD ramps up over 5 us with EN low (the operating point at the full
+* supply failed to solve at tt and ss_cold; at 0 V it is the all-off state).
+vdd vdd_src 0 pwl(0 0 5u {vdd})
 rvdd vdd_src vdd 1
 vss vss 0 0
 ren en vss 1k

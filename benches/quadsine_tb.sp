@@ -5,12 +5,14 @@
 * Every input comes through a source impedance with real edges; each
 * output pin carries 0.5 pF of demodulator input.
 .param vtune=0.6 vrefv=0.2 vstep=0.21 t_en=10u t_step=2.6m t_stop=3.8m
-.param tmax=0.25u ripple=0 f_ripple=1e6 t_ramp=1n en_tied=0
+.param tmax=0.25u ripple=0 f_ripple=1e6 t_ramp=5u en_tied=0
 .csparam t_stop={t_stop}
 .csparam tmax={tmax}
-* Supply through 1 ohm: VDD ramps from 0 over t_ramp (1 ns: a settled
-* supply) and carries 'ripple' Vpp of f_ripple in series when asked. The
-* 0 V source vdd measures the current (negative while it delivers).
+* Supply through 1 ohm: VDD ramps from 0 over t_ramp (5 us by default,
+* with EN low: the operating point is then the all-off state at 0 V (a
+* point at the full supply failed to solve in CI runs), settled long before
+* EN at 10 us, and carries 'ripple' Vpp of f_ripple in series when asked. The 0 V source vdd
+* measures the current (negative while it delivers).
 bvdd vdd_b 0 v = {vdd} * ({t_ramp} < 2n ? 1 : min(1, time / {t_ramp})) + {ripple / 2} * sin(6.283185307 * {f_ripple} * time)
 vdd vdd_src vdd_b 0
 rvdd vdd_src vdd 1
