@@ -36,19 +36,20 @@ xp4b ea hrefh t4 t4 sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 xdea ea ea vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xdeb eb eb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ---- integral path: 1/128 copies into C_PI ------------------------------
-* Both diode currents are copied by the same NMOS (0.5u/64u, 1/128 of the
-* 4u/4u diodes: 32 um2, sigma about 3%); the eb copy is turned round by a
-* 1:1 PMOS mirror (2u/8u), so at balance the cap sees I_eb/128 - I_ea/128
-* with no systematic ratio between unlike devices. (A first cut copied eb
-* 1:1 into a PMOS diode and then 1/128 by PMOS against the NMOS 1/128 of
-* ea: the unlike ratios settled the loop at 128 mVpp for 200.)
+* Sink: copy of ea at 0.5u/64u, 1/128 of the 4u/4u diode (32 um2, sigma
+* about 3%). Source: eb copied 1:1 into a PMOS diode (8u/2u), then
+* 0.5u/16u (1/128 of that diode). The two 1/128 copies are unlike devices:
+* in the whole circuit at tt the loop settled at 128 mVpp for 200, which
+* this systematic ratio can explain. (Like NMOS copies for both sides with
+* a 1:1 PMOS mirror, tried last, did not regulate at all in the same run:
+* open, see the design notes.)
 xia vi ea vss vss sg13_lv_nmos w=0.5u l=64u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xib1 pb eb vss vss sg13_lv_nmos w=0.5u l=64u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* (The PMOS mirror's sources sit behind an enable PMOS: in power-down the
-* off NMOS below the diode would otherwise leak through it.)
-xibe pbs enb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xib2 pb pb pbs vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xib3 vi pb pbs vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* (The diode's source sits behind an enable PMOS: in power-down the off
+* 4u/4u NMOS below it would leak about 30 nA at ff_hot through the diode.)
+xib1 pb eb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xibe pbs enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xib2 pb pb pbs vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xib3 vi pb pbs vdd sg13_lv_pmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * C_PI: 10 pF of cap_cmim (82 um square, 6700 um2); bottom plate to vss.
 xcpi vi vss cap_cmim w=81.6u l=81.6u
 * ---- replica of ea at zero error, and the RST T-switch ----------------

@@ -75,3 +75,13 @@ tt, ss_cold, ff_hot (bias cell alone, 10 ms supply ramp).
 D11. Whole-circuit runs are slow: about 3.5 ms a Newton iteration for the
 550 PSP devices, and ngspice sets trtol to 1 when XSPICE devices (d_cosim)
 are present, which shortens the steps. Not yet within 2.5 minutes a run.
+
+D12. The amplitude loop settles at 128 mVpp for VREF = 200 mV (whole
+circuit at tt, 27 kHz, 2.2 ms; docs/wake_tt.png). Suspected cause: the
+integral path's two 1/128 copies are unlike devices (NMOS 0.5u/64u from
+ea; PMOS 0.5u/16u from a 1:1 PMOS copy of eb), so C_PI balances at unequal
+diode currents, an error of tens of mV at the PI's input. A version with
+like NMOS copies for both sides and a 1:1 PMOS mirror did not regulate at
+all in the same run (V1 still growing at 476 mVpp after 1.9 ms, vctl
+rising): not understood yet; the first version is kept. Open: a bench of
+the pi alone (offset against err at zero, both versions) comes next.
