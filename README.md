@@ -44,7 +44,7 @@ later.
 |---|---|---|
 | wake-up and regulation | oscillates from the 20 mV kick and regulates, but at 128 mVpp instead of 200 (settled within 5% 0.94 ms after EN, first peak 24% over) | whole circuit at tt, 27 kHz (VTUNE 0.64 V, not trimmed), benches/quadsine_tb.sp written by benches/osc.py, 2.2 ms; plot docs/wake_tt.png |
 | supply current | 52 uA at about 20 kHz | the same kind of run, tt |
-| power-down current | 359 nA at ff_hot (row: 200) | `signoff sim signoff/quadsine.toml pd --corner ff_hot --samples 0` |
+| power-down current | 172 nA at ff_hot, 9.4 nA at tt, but 1454 nA at ss_cold (row: 200) | pd bench in `signoff run signoff/quadsine.toml` (CI) |
 | Gm of the integrator OTA | 18.6 uS per uA of Itune, proportional within 2% from 5 nA to 0.5 uA; 14% compression at 100 mV | OTA DC sweep, tt |
 | VREF to refh - refl | 99.7, 98.8, 100.7 mV for 200 mV | pi DC, tt, ss_cold, ff_hot |
 | bias_ok on a 10 ms supply ramp | trips at 0.68, 0.79, 0.58 V | bias cell alone, tt, ss_cold, ff_hot |

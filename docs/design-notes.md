@@ -27,8 +27,10 @@ diode; (c) the kit's standard cells of the sequencer leak 620 nA at ff_hot
 with the clock stopped (79 cells, 19 flops). Fixes: minimum-L NMOS
 enables in series, PMOS enables at the supply side of diodes, and a PMOS
 header (20u/0.5u) that powers the sequencer down with EN_INT (its clear
-holds until its supply is up). Now 359 nA (pd bench at ff_hot): still
-open (signoff/pending), the detector and the mirrors' off PMOS leak.
+holds until its supply is up). Then 359 nA at ff_hot (pd bench); with
+the detector's logic on vdd and the supply ramped from 0 V, the sign-off
+run gives 172 nA at ff_hot and 9.4 nA at tt but 1454 nA at ss_cold: a
+node left floating in power-down conducts at the cold corner. Open.
 
 D5. VREF copy 7% low. Causes: the enable PMOS sat under the mirror diode
 with only the diode's 0.6 V of Vsg (Ms in triode), then the OTA's second

@@ -14,6 +14,6 @@ command and corner named), or the step that will run it.
 | R6 no power-on reset | EN_INT = EN and bias_ok; sequencer cleared asynchronously; tb/run_reset.sh starts flops at random with EN high from t = 0: unknown_outputs = 0, failures = 0 (10 runs); the whole-circuit powerup runs (benches/osc.py powerup) are written, not yet a bench | seq_reset met (seq bench); powerup listed in signoff/pending |
 | R7 d_cosim can't restart | osc, tune and ripple are command benches: each trial its own ngspice run with the same circuit text (benches/osc.py) | trials run as separate processes (signoff logs); no trial has completed yet |
 | R8 VCM at VDD/2 leaves no headroom | taco: VCM from an NMOS-diode replica (about 0.23 V at tt); OTA tails keep 0.5 V at tt | ota bench at ss_cold (tail margin, Gm/Itune) not built yet; OTA DC sweep at tt: Gm 18.6 uS per uA of Itune, proportional within 2% from 5 nA to 0.5 uA |
-| R9 logic spends the power-down budget | CLK NAND at the pin; sequencer behind a PMOS header; the pd bench runs the gate netlist (kit standard cells) | ipd 359 nA at ff_hot (pd bench, schematic), of which the sequencer 7 nA; open in signoff/pending |
+| R9 logic spends the power-down budget | CLK NAND at the pin; sequencer behind a PMOS header; the pd bench runs the gate netlist (kit standard cells) | ipd 172 nA at ff_hot, 9.4 nA at tt, 1454 nA at ss_cold (pd bench in the sign-off run, schematic); open in signoff/pending |
 | R10 passives did not fit | VREF through a V-I stage (48 kOhm of rsil), bias rsil 27 kOhm, C_PI 10 pF | passive_area bench not built yet |
 | R11 CI would not finish | CLK held from 20 us after RST (bench integrators), two-trial VTUNE search, tune from the phase over part of a period; each bench's runs are timed (scripts/bench_times.py, printed by CI) | a whole-circuit run takes minutes (design-notes D11): not yet within 2.5 minutes |
