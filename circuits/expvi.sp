@@ -2,7 +2,7 @@
 * Two grounded-emitter npn13G2: Q1 at the reference current (Nx = 8 at
 * ibexp, about 0.5 uA), Q2 (Nx = 1) with its base at
 *   vb2 = vb1 + k (vtune - vb1),  k = 22k / (78k + 22k) = 0.22,
-* so Itune = Ic1/4 exp(k (vtune - vb1) / VT): about 2.8 decades over
+* so Itune = Ic1/8 exp(k (vtune - vb1) / VT): about 2.8 decades over
 * 0.1..1.0 V at 85 C and 3.9 at -20 C. vb1 is held low-impedance by a PMOS
 * follower closing Q1's loop (the divider's current, up to 6 uA at
 * vtune = 0.1 V, comes from ibf and from the vtune pin). Q2's collector
