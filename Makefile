@@ -15,11 +15,9 @@ rtl:
 gates:
 	$(MAKE) -s -C rtl gates
 
-# The main job lets each ngspice run take 25 minutes (CI's benches stop a
-# run at 3: see signoff/pending), then plots the wake-up from the record.
 main: setup all
-	QS_RUN_MINUTES=25 signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
-	python3 docs/plot_wake.py build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final docs/wake_tt.png
+	signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
+	python3 doc/plot_wake.py build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final doc/wake_tt.png
 
 test: setup all
 	python3 -m pytest -q tests

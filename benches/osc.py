@@ -1,26 +1,10 @@
 #!/usr/bin/env python3
-"""Command bench of the whole circuit: osc20k, osc200k, ripple and tune.
-
-Each trial is its own ngspice run (d_cosim starts once per process) of the
-same circuit text: the model header and the cells from the sign-off tool
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the levels above (taco, quadsine, the
-sequencer in d_cosim) and benches/quadsine_tb.sp, followed by the trial's
-.param lines. Only parameters differ between trials, so a mismatch seed
-draws the same devices in every one.
-
-osc/ripple: two short trials fix VTUNE by the converter's law
-    dV = (VT / k) ln(f_target / f),  k = 0.22,
-then the final run goes from EN to the end with a +5% VREF step; its
-figures come from measure.osc, and none but f_khz is printed unless f is
-within 2% of the target.
-tune: one short run at each end of the VTUNE range; f from the phase of
-(V1, V2) over the first periods after release (measure.phase_frequency),
-and the least collector-emitter voltage of the converter's HBTs.
-"""
+"""Whole-circuit command benches of quadsine: osc20k, osc200k, ripple, tune and powerup."""
 import argparse
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -33,8 +17,16 @@ import measure  # noqa: E402
 
 K_DIVIDER = 0.22          # expvi's attenuation k = 22k / (78k + 22k)
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
-VTUNE_GUESS = {20e3: 0.64, 200e3: 0.86}
+# first trim guesses: the expvi bench's VTUNE for the Itune that the ota
+# bench's Gm per Itune needs at 20 and 200 kHz, at each corner
+VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
+               "ss_cold": {20e3: 0.717, 200e3: 0.951},
+               "ff_hot": {20e3: 0.527, 200e3: 0.864}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
+RST_TRIAL = 66e-6         # RST's length in the trials
+TRIAL_SETTLED = 24        # periods from release to the end of a trial
+TRIAL_READ = 6            # periods at its end that give f
+TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -52,8 +44,18 @@ def next_vtune(vtune, f_now, f_target, temp_c, lo=0.05, hi=1.1):
     return min(hi, max(lo, vtune + step))
 
 
-def circuit_text(run_dir):
-    """The levels above the leaf cells, with the sequencer's compiled file linked here."""
+def circuit_text(run_dir, trial=False):
+    """The levels above the leaf cells and the sequencer: in d_cosim, with its
+    compiled file linked here, or for a trim trial the source of
+    benches/seq_trial.sp. The transistors are the same either way, so a
+    seed draws the same mismatch in trials and final run."""
+    parts = []
+    for name in ("seq_cosim.sp", "taco.sp", "quadsine.sp"):
+        text = (ROOT / "circuits" / name).read_text()
+        parts.append(text.replace("$ROOT/build/rtl/quadsine_seq.vvp", "./seq.vvp"))
+    if trial:
+        parts.append((ROOT / "benches/seq_trial.sp").read_text())
+        return "\n".join(parts)
     vvp = ROOT / "build/rtl/quadsine_seq.vvp"
     if not vvp.is_file():
         raise SystemExit(f"missing {vvp}: run make first")
@@ -61,19 +63,15 @@ def circuit_text(run_dir):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    parts = []
-    for name in ("seq_cosim.sp", "taco.sp", "quadsine.sp"):
-        text = (ROOT / "circuits" / name).read_text()
-        parts.append(text.replace("$ROOT/build/rtl/quadsine_seq.vvp", "./seq.vvp"))
     parts.append((ROOT / "circuits/seq_logic_cosim.sp").read_text().replace(".include seq_cosim.sp", ""))
     return "\n".join(parts)
 
 
-def write_deck(run_dir, name, params):
+def write_deck(run_dir, name, params, trial=False):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     bench = (ROOT / "benches/quadsine_tb.sp").read_text().split("\n", 1)[1]
-    lines = [f"* quadsine {name}", f'.include "{header}"', f'.include "{netlist}"', circuit_text(run_dir), bench]
+    lines = [f"* quadsine {name}", f'.include "{header}"', f'.include "{netlist}"', circuit_text(run_dir, trial), bench]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines.append(".end")
     path = run_dir / f"{name}.sp"
@@ -81,27 +79,39 @@ def write_deck(run_dir, name, params):
     return path
 
 
-def run(run_dir, name, params, minutes):
-    """One ngspice run in its own folder; returns the folder."""
+def timepoints(log_text):
+    """(accepted, rejected) timepoints of a transient from ngspice's `rusage all`."""
+    found = {}
+    for key in ("Accepted", "Rejected"):
+        hits = re.findall(rf"^{key} timepoints = (\d+)\s*$", log_text, re.M)
+        if len(hits) != 1:
+            raise ValueError(f"{len(hits)} lines of '{key} timepoints' in the log, one expected")
+        found[key] = int(hits[0])
+    return found["Accepted"], found["Rejected"]
+
+
+def run(run_dir, name, params, trial=False):
+    """One ngspice run in its own folder; returns the folder and its accepted timepoints."""
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, name, params)
+    deck = write_deck(folder, name, params, trial)
     start = time.monotonic()
     with open(folder / "ngspice.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            print(f"# {name}: ngspice ran past its limit of {minutes} minutes (a whole-circuit run may take 2.5)",
-                  file=sys.stderr)
-            sys.exit(1)
-    print(f"# run {name} took {time.monotonic() - start:.1f} s", flush=True)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text(errors="replace")
     bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
     if done.returncode != 0 or bad or not (folder / "run.txt").is_file():
         print(f"# {name}: ngspice failed (exit {done.returncode}): {bad[:3]}", file=sys.stderr)
         sys.exit(1)
-    return folder
+    accepted, rejected = timepoints(text)
+    print(f"# run {name} took {time.monotonic() - start:.1f} s, {accepted} accepted timepoints "
+          f"({rejected} rejected)", flush=True)
+    return folder, accepted
+
+
+def mismatch_sample():
+    """True when the sign-off's model header draws mismatch (a sample run)."""
+    return "_mismatch" in pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
 def record(folder):
@@ -109,24 +119,24 @@ def record(folder):
     return t, sig
 
 
-def release_frequency(folder, t_rel, t_stop):
-    """f of the loop from the phase of (V1, V2) between release and t_stop."""
+def release_frequency(folder, t0, t1):
+    """f of the loop from the phase of (V1, V2) over [t0, t1]."""
     t, s = record(folder)
     v1 = s["outi_p"] - s["outi_n"]
     v2 = s["outq_p"] - s["outq_n"]
-    return measure.phase_frequency(t, v1, v2, t_rel, t_stop)
+    return measure.phase_frequency(t, v1, v2, t0, t1)
 
 
 def times(f_target):
-    """t_en, release, step, stop and the largest step for a target frequency.
+    """EN, release, VREF step, stop and the largest step for a target frequency.
     The settled figures take the 20 cycles before the step, which comes 45
-    periods after release (2.25 ms at 20 kHz: past the 2 ms settling row);
+    periods after release (2.25 ms at 20 kHz, past the 2 ms settling row);
     15 periods after the step show its overshoot."""
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + max(45 * period, 0.3e-3)
-    t_stop = t_step + max(15 * period, 0.1e-3)
+    t_step = t_rel + 45 * period
+    t_stop = t_step + 15 * period
     return t_en, t_rel, t_step, t_stop, min(period / 100, 0.5e-6)
 
 
@@ -134,21 +144,38 @@ def osc(args):
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     vref = 0.2
+    period = 1.0 / args.f
     t_en, t_rel, t_step, t_stop, tmax = times(args.f)
     base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "tmax": tmax,
             "ripple": 0.05 if args.ripple else 0}
-    vtune = VTUNE_GUESS[args.f]
-    t_trial = t_rel + 6 / args.f
-    for trial in (1, 2):
-        folder = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial}, args.minutes)
-        f_now = release_frequency(folder, t_rel + 1 / args.f, t_trial)
+    vtune = VTUNE_GUESS.get(os.environ.get("SIGNOFF_CORNER", "tt"), VTUNE_GUESS["tt"])[args.f]
+    spent = 0
+
+    # trials: f over their last periods, once the amplitude has settled;
+    # a second trial only when the first lands far from the target
+    t_trial = t_rel + TRIAL_SETTLED * period
+    for trial in range(1, 3):
+        folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
+                                                              "n_clk": 1, "t_release": t_en + RST_TRIAL}, trial=True)
+        spent += count
+        f_now = release_frequency(folder, t_trial - TRIAL_READ * period, t_trial)
         print(f"# trial {trial}: vtune = {vtune:.5f} V, f = {f_now / 1e3:.4f} kHz")
         vtune = next_vtune(vtune, f_now, args.f, temp)
+        if abs(math.log(f_now / args.f)) < TRIAL_NEAR:
+            break
     print(f"vtune_v = {vtune:.6g}")
-    folder = run(run_dir, "final", base | {"vtune": vtune, "t_step": t_step, "t_stop": t_stop}, args.minutes)
+
+    # a mismatch sample has no step: no sampled row reads the overshoot
+    if mismatch_sample():
+        final = {"t_step": 1, "t_stop": t_step}
+        window = ["--t-end", str(t_step)]
+    else:
+        final = {"t_step": t_step, "t_stop": t_stop}
+        window = ["--t-step", str(t_step), "--t-end", str(t_stop)]
+    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
+    print(f"# timepoints: trim {spent}, final {count}, bench {spent + count}")
     cmd = [sys.executable, "-m", "measure.osc", str(folder / "run.txt"), "--cols", ",".join(COLS),
-           "--vref-mv", str(vref * 1e3), "--t-en", str(t_en), "--t-step", str(t_step), "--t-end", str(t_stop),
-           "--f0", str(args.f)]
+           "--vref-mv", str(vref * 1e3), "--t-en", str(t_en), *window, "--f0", str(args.f)]
     if args.ripple:
         cmd += ["--spur"]
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
@@ -163,13 +190,13 @@ def tune(args):
     found = {}
     for name, vtune, window, tmax in (("lo", 0.1, 0.2e-3, 0.5e-6), ("hi", 1.0, 20e-6, 0.05e-6)):
         t_stop = t_rel + window
-        folder = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
-                                                "tmax": tmax}, args.minutes)
+        folder, _ = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
+                                                   "tmax": tmax})
         found[name] = release_frequency(folder, t_rel + 2e-6, t_stop)
         if name == "hi":
             t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
             settled = t > t_rel
-            # Both emitters are at vss: Vce is the collector's voltage (Q1: c1, Q2: c2).
+            # both emitters are at vss: Vce is the collector's voltage
             found["vce"] = min(aux["c1"][settled].min(), aux["c2"][settled].min())
     print(f"f_lo_khz = {found['lo'] / 1e3:.6g}")
     print(f"f_hi_khz = {found['hi'] / 1e3:.6g}")
@@ -178,16 +205,15 @@ def tune(args):
 
 
 def powerup(args):
-    """Supply ramps with EN tied to VDD through 1 kOhm: the wake-up must give
-    RST its full length after bias_ok, and READY must stay low (the run ends
-    long before the count of 32768 clocks). One run a ramp."""
+    """Supply ramps with EN tied to VDD through 1 kOhm: RST must keep its
+    full length after bias_ok, and READY must stay low."""
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     early, seen, spans = 0, 1, []
     for name, ramp in (("ramp10u", 10e-6), ("ramp1m", 1e-3)):
         t_stop = ramp + 150e-6
-        folder = run(run_dir, name, {"vtune": VTUNE_GUESS[20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
-                                      "en_tied": 1, "tmax": 0.5e-6}, args.minutes)
+        folder, _ = run(run_dir, name, {"vtune": VTUNE_GUESS["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
+                                         "en_tied": 1, "tmax": 0.5e-6, "t_en": 0, "n_clk": int(ramp / 1e-6) + 90})
         t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
         ready_hi = aux["ready"] > aux["vdd"] / 2
         early |= int(ready_hi.any())
@@ -218,11 +244,10 @@ def rst_width(t, rst, en_int, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="whole-circuit command benches of quadsine")
     parser.add_argument("mode", choices=["osc", "tune", "powerup"])
     parser.add_argument("--f", type=float, default=20e3, help="target frequency, Hz (osc)")
     parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
-    parser.add_argument("--minutes", type=float, default=10, help="limit of one ngspice run")
     args = parser.parse_args()
     return {"osc": osc, "tune": tune, "powerup": powerup}[args.mode](args)
 

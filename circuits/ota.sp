@@ -1,46 +1,90 @@
-* ota: fully differential weak-inversion transconductor of the 4OTA2C loop.
-* Gm must stay proportional to its tail over 100:1 of tuning (Gm 0.126 uS
-* at 2 kHz to 12.6 uS at 200 kHz with 10 pF), so the linearisation may not
-* hold a fixed resistor: a multi-tanh doublet of PMOS pairs in weak
-* inversion, whose built-in offset (n UT ln 4) scales with nothing but
-* temperature, stretches the linear range for the 200 mVpp input.
-* Output current into outp = +Gm (inp - inn). The tails and the CMFB tails
-* are copies of Itune from the gate line vpt (unit: the expvi diode at
-* W/L = 8u/2u); vpt at vdd turns the cell off.
 .subckt ota vdd vss vpt inp inn outp outn vcm
-* Tails: two unit copies per pair (W/L 16u/2u against the 8u/2u diode in
-* expvi gives 2x Itune each); L = 2u for matching and for an output
-* resistance far above the source's.
-xmta ta vpt vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xmtb tb vpt vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* Doublet A: 4:1 width ratio (offset n UT ln 4 = 47 mV at 27 C); the inp
-* device is the wide one. Widths put the pair deep in weak inversion
-* (about 20 nA/square at 200 kHz), L = 1u keeps the gate load near
-* 0.1 pF per input against the 10 pF integrating capacitor.
-xma1 outn inp ta ta sg13_lv_pmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xma2 outp inn ta ta sg13_lv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* Doublet B: the mirror image, so the offsets are +47 mV and -47 mV.
-xmb1 outn inp tb tb sg13_lv_pmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb2 outp inn tb tb sg13_lv_pmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* Loads: NMOS sinks set by the CMFB, each carrying half of the four tails
-* (2 Itune x 2 / 2 = 2 Itune) plus the loss OTAs' share; L = 4u for
-* Gm/go above 30 (quadrature error atan(go/Gm)).
-xmlp outp vcmfb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmln outn vcmfb vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* CMFB: two PMOS pairs compare outp and outn with vcm; tanh(v) + tanh(-v)
-* = 0, so a purely differential swing leaves the sensed common mode exact.
-* Each CMFB tail is a unit copy (Itune); the vcm-side drains feed the
-* diode that sets the loads: a higher output common mode raises vcmfb.
-xmtc1 tc1 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmtc2 tc2 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmc1a vss outp tc1 tc1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmc1b vcmfb vcm tc1 tc1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmc2a vss outn tc2 tc2 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmc2b vcmfb vcm tc2 tc2 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* CMFB diode: carries Itune (two half tails) against loads carrying 2 Itune
-* each: 1:2 by W at the same L.
-xmcd vcmfb vcmfb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Estimated wire load on the output nodes (routing to the next stage).
+
+* pair tails, 1.5 Itune each: a unit and a series half, all 8u/2u like the
+* expvi diode. Every ratioed pmos keeps one finger width, because the kit's
+* vt moves about 60 mV between 4u and 24u fingers.
+xtap sap vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtaph hap vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtaps sap vpt hap vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtan san vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtanh han vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtans san vpt han vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbp sbp vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbph hbp vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbps sbp vpt hbp vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbn sbn vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbnh hbn vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtbns sbn vpt hbn vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* doublet, 20:1 by fingers of 2.8u (offset UT ln 20 at the sources); wide
+* enough for weak inversion at 1 uA, short for gate load and the ff_hot
+* junction leakage, which goes with w
+xap outn inp sap vdd sg13_lv_pmos w=280u l=0.35u ng=100 as=54.04p ad=53.2p ps=324.2u pd=318u
+xan outp inn san vdd sg13_lv_pmos w=14u l=0.35u ng=5 as=3.08p ad=3.08p ps=19u pd=19u
+xbp outn inp sbp vdd sg13_lv_pmos w=14u l=0.35u ng=5 as=3.08p ad=3.08p ps=19u pd=19u
+xbn outp inn sbn vdd sg13_lv_pmos w=280u l=0.35u ng=100 as=54.04p ad=53.2p ps=324.2u pd=318u
+
+* degeneration halves, 8x the midpoint diode at the same density
+xrap sap ga ma vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xran san ga ma vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xrbp sbp gb mb vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xrbn sbn gb mb vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+
+* midpoint diodes fed with Itune/4 (four units in series)
+xfa1 fa1 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfa2 fa2 vpt fa1 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfa3 fa3 vpt fa2 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfa4 ma vpt fa3 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xda ga ga ma vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xfb1 fb1 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfb2 fb2 vpt fb1 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfb3 fb3 vpt fb2 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xfb4 mb vpt fb3 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdb gb gb mb vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* nmos line, Itune/2 into two 0.5u/8u in series. Narrow and long so that its
+* vgs stays above 4 UT at 5 nA, where an unsaturated diode makes the copies
+* run high.
+xlin1 ln1 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlin2 vn vpt ln1 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlin3 vn1 vn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlin4 vn vn vn1 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* diode sinks, Itune/4: four of the line unit in series
+xka1 ka1 vn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xka2 ka2 vn ka1 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xka3 ka3 vn ka2 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xka4 ga vn ka3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkb1 kb1 vn vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkb2 kb2 vn kb1 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkb3 kb3 vn kb2 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkb4 gb vn kb3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* loads, self-cascoded: a plain long nmos here has VA near 1.5 V. 1u/2u leaks
+* about 6 nA at ff_hot against 15 nA at 5 nA, and leaves 0.25 V of output
+* swing at 3 Itune of 1 uA.
+xldp lmp vcmfb vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldpc outp vcmfb lmp vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xldn lmn vcmfb vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xldnc outn vcmfb lmn vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* cmfb tails, a unit each, for phase margin of the cm loop
+xtc1 tc1 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtc2 tc2 vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* cmfb pairs
+xc1a vss outp tc1 tc1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xc1b vcmfb vcm tc1 tc1 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xc2a vss outn tc2 tc2 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xc2b vcmfb vcm tc2 tc2 sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* cmfb diode, three load units in series: Itune sets 3 Itune in each load
+xcd1 cd1 vcmfb vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcd2 cd2 vcmfb cd1 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcd3 cm vcmfb cd2 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcdc vcmfb vcmfb cm vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* estimated wire load on the outputs
 cwp outp vss 5f
 cwn outn vss 5f
 .ends ota

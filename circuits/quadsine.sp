@@ -1,47 +1,37 @@
-* quadsine: amplitude-regulated quadrature sine source, top level (wiring
-* and the pin logic only; every block is a leaf cell of its own file).
-* EN_INT = EN and bias_ok, so a supply ramp with EN high is a clean
-* power-on; CLK meets EN_INT in a NAND at the pin, so no clock reaches a
-* flop in power-down; the sequencer's RST and READY enter the analog only
-* through gates with EN_INT, so both are defined in power-down. The
-* sequencer itself is the subcircuit seq_logic: its RTL through d_cosim
-* (circuits/seq_logic_cosim.sp) in the transient benches, its gate netlist
-* of the kit's standard cells in the power-down bench.
 .subckt quadsine vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready
-* ---- pin logic (minimum-L NMOS: the lowest off-leakage at ff_hot) ------
-* EN buffer (two inverters) for the bias block.
+
+* EN buffer for the bias block, minimum-L NMOS for the least leakage at ff_hot
 xe1p enx en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xe1n enx en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xe2p enb1 enx vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xe2n enb1 enx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* EN_INT = EN and bias_ok: NAND then inverter (en_intb is the PD enable).
+
+* EN_INT = EN and bias_ok
 xa1p en_intb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xa2p en_intb bias_ok vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xa1n en_intb en na1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xa2n na1 bias_ok vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xa3p en_int en_intb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xa3n en_int en_intb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* CLK gate at the pin: NAND(CLK, EN_INT) then inverter.
+
+* CLK gate at the pin, no clock reaches a flop in power-down
 xc1p clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc2p clkb en_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc1n clkb clk nc1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc2n nc1 en_int vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc3p clkg clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xc3n clkg clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The sequencer's own supply, vddl, behind a PMOS header that is off in
-* power-down: the kit's cells leak about 620 nA at ff_hot (79 cells, 19
-* flops, read in the pd bench), three times the macro's budget, and the
-* sequencer holds no state worth keeping (EN_INT low clears it anyway).
-* Header 20u/0.5u: about 1 kOhm on, 7 nA off at ff_hot; 2 pF of cap_cmim
-* holds vddl within tens of mV through a clock edge.
+
+* sequencer supply header: the kit's cells leak ~620nA at ff_hot, so vddl
+* is switched off in power-down; ~1k on, 7nA off; 2 pF holds vddl through
+* a clock edge
 xhdr vddl en_intb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xcl vddl vss cap_cmim w=36.5u l=36.5u
-* The sequencer's clear (its en_int input) holds until vddl is up: two
-* inverters on vdd sense vddl (the first one long and loaded: tens of ns
-* of delay), then AND with EN_INT.
+
+* clear held until vddl is up: vddl sensed on vdd (tens of ns), and EN_INT
 xv1p vdl1 vddl vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv1n vdl1 vddl vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cvd1 vdl1 vss 50f
+xcvd1 vdl1 vss cap_cmim w=5.8u l=5.8u
 xv2p vdl2 vdl1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xv2n vdl2 vdl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xs1p en_seqb en_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -50,40 +40,45 @@ xs1n en_seqb en_int ns1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p
 xs2n ns1 vdl2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs3p en_seq en_seqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xs3n en_seq en_seqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The sequencer.
+
+* sequencer
 xseq clkg en_seq rst_s ready_s vddl vss seq_logic
-* RST to the analog = rst_s and EN_INT (rstb_a is its complement).
+
+* RST to the analog = rst_s and EN_INT
 xr1p rstb_a rst_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xr2p rstb_a en_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xr1n rstb_a rst_s nr1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xr2n nr1 en_int vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xr3p rst_a rstb_a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xr3n rst_a rstb_a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* READY = ready_s and EN_INT, driven to the pin.
+
+* READY = ready_s and EN_INT
 xy1p readyb ready_s vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xy2p readyb en_int vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xy1n readyb ready_s ny1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xy2n ny1 en_int vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xy3p ready readyb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xy3n ready readyb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* ---- analog blocks ------------------------------------------------------
-xbias vdd vss enb1 bias_ok ibexp ibdet ibpi ibcm ibf bias
+
+* analog blocks
+xbias vdd vss enb1 bias_ok ibexp ibdet ibpi vcm ibf bias
 xexp vdd vss en_int vtune ibexp ibf vpt vnt expvi
-xtaco vdd vss en_int vpt vnt outi_p outi_n outq_p outq_n vctl vbal rst_a rstb_a ibcm vcm taco
+xtaco vdd vss en_int vpt vnt outi_p outi_n outq_p outq_n vctl vbal rst_a rstb_a vcm taco
 xdet vdd vss en_int en_intb rst_a ibdet outi_p outi_n outq_p outq_n refh refl
 + hmaxp hmaxn hminp hminn hrefh hrefl cmp detector
 xpi vdd vss en_int en_intb rst_a vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn
 + hrefh hrefl refh refl vctl vbal pi
-* Output pull-downs in power-down (0.3u/0.13u: the least leakage onto the
-* integrator nodes while on, about 0.5 nA at ff_hot, equal on p and n).
+
+* output pull-downs in power-down, 0.3u/0.13u: ~0.5nA onto the nodes at ff_hot
 xpd1 outi_p en_intb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpd2 outi_n en_intb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpd3 outq_p en_intb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpd4 outq_n en_intb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Estimated wire loads: integrator nodes to the pins and the detector
-* (about 300 um of Metal2 each), bias lines across the macro.
+
+* estimated wire load, ~300um of Metal2 to the pins and the detector
 cw1 outi_p vss 30f
 cw2 outi_n vss 30f
 cw3 outq_p vss 30f
 cw4 outq_n vss 30f
+
 .ends quadsine

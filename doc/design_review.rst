@@ -1,0 +1,160 @@
+Design review
+=============
+
+Each finding of the plan's review (R1 to R11), of the review of the first
+circuit (R12 to R17) and of the second review of the plan (S1, S2), with
+its failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Figures are from the schematic and name their
+run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - R1
+     - The track/hold kicks V1: 1 pF per side against 20 pF steps V1 by
+       9.5 mV a cycle, THD about 2.7% on I only.
+     - high
+     - V1 reaches the holds only through PMOS followers (gate load about
+       10 fF, the same on V2); each hold is copied through an NMOS
+       follower.
+     - osc20k prints kick_mv and THD of I and Q apart: kick_mv @kick@,
+       thd_pct @thd@ (osc20k, tt).
+   * - R2
+     - Holding one peak turns V1's offset into amplitude error, about 1%
+       per mV.
+     - high
+     - Hold V1's maximum and minimum; the PI compares the held difference
+       with VREF.
+     - amp_20k_mc, amp_200k_mc (8 samples, CI); osc20k prints v1_dc_mv.
+       The detector alone holds 200 mVpp at 200 kHz within 0.33, 0.01
+       and 1.27% at tt, ss_cold and ff_hot (det bench,
+       ``signoff sim signoff/detector.toml det``).
+   * - R3
+     - A PI preset in the growth state overshoots about 3x and settles in
+       about 2.6 ms.
+     - high
+     - RST presets both plates of C_PI to the balance level (Geq about
+       0); growth comes from the kick and the proportional path.
+     - settle_20k at every corner, start_peak_pct: @settle@.
+   * - R4
+     - At the low end the PI integrates nanoamps and leakage sets the
+       amplitude.
+     - medium
+     - The integral path runs at Itune/48 into a floating C_PI with like
+       copies on both plates; T-switches with driven middles; followers
+       to the steering gates.
+     - pi bench at the Itune of 2 kHz: null within -0.62, -1.95 and
+       +0.45% of VREF at tt, ss_cold and ff_hot (pi bench). The leakage
+       comparison at ff_hot is not run yet (listed).
+   * - R5
+     - The ripple row was blind at 1 MHz: a -30 dBc spur could pass.
+     - high
+     - spur_dbc masks only the carrier's lobe and harmonics 2 to 10 and
+       adds the envelope's sidebands.
+     - tests/test_measure_spur.py (a -35 dBc line at exactly 1 MHz reads
+       -35 +- 0.5 dBc; a 500 Hz AM pair is found); ripple bench:
+       @spur@.
+   * - R6
+     - No power-on reset: with EN tied high RST was skipped.
+     - high
+     - EN_INT = EN and bias_ok drives the analog enables and the
+       sequencer's asynchronous clear.
+     - tb/run_reset.sh (flops started at random, EN high from t = 0):
+       unknown_outputs 0, failed checks 0 (seq bench, rows seq_reset and
+       seq_reset_checks); the planted synchronous clear is caught. The
+       whole-circuit supply ramps are not a bench yet (listed).
+   * - R7
+     - d_cosim cannot restart inside one ngspice run.
+     - high
+     - Each trial is its own ngspice run of the same transistors.
+     - osc benches: every trial and final run in its own folder (CI logs).
+   * - R8
+     - VCM at VDD/2 leaves the OTAs no headroom at 1.08 V, -20 C.
+     - medium
+     - VCM from a dense NMOS diode replica, 0.35, 0.40, 0.30 V at tt,
+       ss_cold, ff_hot.
+     - ota bench, row ota_tail_margin: 288, 129, 458 mV at 1 uA of Itune
+       (tt, ss_cold, ff_hot).
+   * - R9
+     - The logic alone spends the power-down budget; d_cosim hides it.
+     - high
+     - CLK NAND at the pin; sequencer behind a PMOS header; the pd bench
+       runs the gate netlist of the kit's cells.
+     - ipd at every corner after a fast and a slow supply ramp: @ipd@.
+   * - R10
+     - The passives did not fit the area.
+     - medium
+     - VREF through a V-I stage, bias resistor 35 kOhm, C_PI 10 pF.
+     - The passive-area row is not built yet (listed).
+   * - R11
+     - CI would not finish in 30 minutes.
+     - high
+     - Superseded by R17.
+     - See R17.
+   * - R12
+     - The PI's integral path nulled at 103 mV for 160 (tt), 27 mV
+       (ss_cold), nowhere (ff_hot); the loop settled at 123 mVpp.
+     - high
+     - A floating C_PI whose plates are sunk by like copies of the two
+       input loads and sourced by matched copies; a planted short copy
+       chain (tests/faults/pi_short_copy_chain.patch) moves the null 9%
+       and is caught by pi_null.
+     - pi bench: null at -0.35, -0.33, -0.32% of VREF at the Itune of 2,
+       20 and 200 kHz (tt, before the VCM change), -0.60 to -0.62% after
+       it; amp_20k and amp_200k at every corner: @amp@.
+   * - R13
+     - The PI's input pairs stood at 80 mV, 0.29x of their gm; tail
+       mismatch moved the null 12x more.
+     - medium
+     - Each held extreme is compared with the nearer reference: every
+       pair stands at about 44 mV.
+     - amp_20k_mc and amp_200k_mc (CI). The PI's own offset under
+       mismatch is 4.9 mV sigma at 20 kHz (pi bench, 8 samples, tt).
+   * - R14
+     - okn and okh float in power-down: 1,454 nA at ss_cold.
+     - high
+     - Minimum-L NMOS pull-downs on enb at okn and okh.
+     - ipd after a 5 us and a 1 ms supply ramp: @ipd@.
+   * - R15
+     - The integrator OTA is not source-degenerated: chord Gm 0.84 at
+       100 mV peak, third harmonic 5.5%.
+     - high
+     - PMOS doublet with MOS degeneration biased from the tail.
+     - ota bench: chord 1.002, 0.988, 1.007; Gm per Itune within 3.2 and
+       4.6% over 5 nA to 1 uA at tt and ss_cold, 20.2% at ff_hot (listed);
+       thd_20k: @thd@.
+   * - R16
+     - Q1's Vce is 267 to 291 mV (row 300).
+     - medium
+     - NMOS follower level shift on the PMOS follower's gate.
+     - expvi bench: least Vce 534, 546, 421 mV over VTUNE 0.1 to 1.0 V;
+       hbt_headroom (tune bench): @vce@.
+   * - R17
+     - Whole-circuit runs did not finish; the trim missed 20 kHz.
+     - high
+     - Clock of 72 periods, no B-source in the bench, no time limit on a
+       run, trials from a source-driven RST reading f once settled.
+     - Accepted timepoints of every run, printed by CI: osc20k final
+       @tp@.
+   * - S1
+     - Wake-up could release a silent loop: a stale held amplitude above
+       VREF would command damping.
+     - high
+     - While RST is high, V2 is shorted, V1 clamped at about 20 mV, and
+       the detector closes every switch (held Vpp 0).
+     - osc20k from EN at every corner (start_peak_pct printed); the
+       15.6 kHz case has not been run.
+   * - S2
+     - A slow supply ramp with EN high ended RST before the analog could
+       work.
+     - high
+     - bias_ok also needs a headroom replica about as tall as the
+       converter's reference loop.
+     - bias cell alone on a 1 ms ramp: bias_ok at 0.678, 0.786, 0.574 V;
+       the whole-circuit supply ramps are not a bench yet (listed).

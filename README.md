@@ -42,7 +42,7 @@ later.
 
 | figure | value | run (schematic) |
 |---|---|---|
-| wake-up and regulation | oscillates from the 20 mV kick and regulates, but at 128 mVpp instead of 200 (settled within 5% 0.94 ms after EN, first peak 24% over) | whole circuit at tt, 27 kHz (VTUNE 0.64 V, not trimmed), benches/quadsine_tb.sp written by benches/osc.py, 2.2 ms; plot docs/wake_tt.png |
+| wake-up and regulation | oscillates from the 20 mV kick and regulates, but at 128 mVpp instead of 200 (settled within 5% 0.94 ms after EN, first peak 24% over) | whole circuit at tt, 27 kHz (VTUNE 0.64 V, not trimmed), benches/quadsine_tb.sp written by benches/osc.py, 2.2 ms; plot doc/wake_tt.png |
 | supply current | 52 uA at about 20 kHz | the same kind of run, tt |
 | power-down current | 172 nA at ff_hot, 9.4 nA at tt, but 1454 nA at ss_cold (row: 200) | pd bench in `signoff run signoff/quadsine.toml` (CI) |
 | Gm of the integrator OTA | 18.6 uS per uA of Itune, proportional within 2% from 5 nA to 0.5 uA; 14% compression at 100 mV | OTA DC sweep, tt |
@@ -98,5 +98,5 @@ circuits/ (one block a file), benches/ (ngspice decks and the command
 benches' driver), measure/ (Python measurements and their tests), rtl/
 (the sequencer), tb/ (its Icarus bench), flow/ (the sequencer through the
 kit's OpenROAD flow), signoff/ (configuration, locked limits copy,
-pending), tests/ (cases, fixtures, planted faults), docs/ (datasheet,
+pending), tests/ (cases, fixtures, planted faults), doc/ (datasheet,
 design notes, review table, plots).

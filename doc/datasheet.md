@@ -25,7 +25,7 @@ inputs through the benches' source impedances (benches/quadsine_tb.sp).
 
 | parameter | limit | figure | run |
 |---|---|---|---|
-| differential amplitude, 20 kHz | 184 to 216 mVpp | 128 mVpp (at 27 kHz, untrimmed) | whole circuit, tt, 2.2 ms (docs/wake_tt.png) |
+| differential amplitude, 20 kHz | 184 to 216 mVpp | 128 mVpp (at 27 kHz, untrimmed) | whole circuit, tt, 2.2 ms (doc/wake_tt.png) |
 | settling from EN to 5% | at most 2 ms | 0.94 ms (to its own 128 mVpp) | the same run |
 | first envelope peak over final | project goal 20% | 24% | the same run |
 | supply current | at most 100 uA at 200 kHz | 52 uA at about 20 kHz | the same run |
@@ -41,6 +41,6 @@ signoff/pending.
 
 ## Plot
 
-docs/wake_tt.png: V1, V2 and V1's peak-to-peak per cycle from EN, whole
-circuit at tt (schematic); made by docs/plot_wake.py from the record of
+doc/wake_tt.png: V1, V2 and V1's peak-to-peak per cycle from EN, whole
+circuit at tt (schematic); made by doc/plot_wake.py from the record of
 that run (`make main` remakes it from the osc20k bench's final run).

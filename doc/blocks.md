@@ -1,0 +1,136 @@
+# quadsine: blocks
+
+quadsine is built from six leaf cells in circuits/, one a file, and two
+levels above them (taco and quadsine) that only wire leaves and hold the
+integrating capacitors, the VCM replica, the reset clamp and the pin logic.
+Every supply is `vdd vss`. Currents named `ib*` are sourced by the bias
+block's PMOS mirrors into an NMOS diode inside the consumer, and are zero
+in power-down.
+
+## Signal conventions
+
+V1 = v1p - v1n is the I output and V2 = v2p - v2n the Q output. Both sit
+at the common mode VCM and swing 200 mVpp differential. The loop obeys
+dV1/dt = +w0 V2 and dV2/dt = -w0 V1, so V1 = A cos(w0 t) and
+V2 = -A sin(w0 t): V2's falling zero crossing is V1's maximum, and its
+rising crossing is V1's minimum. Itune reaches the cells on the PMOS gate
+line `vpt` (an 8u/2u diode carrying Itune, so an 8u/2u copy carries
+Itune) and the NMOS line `vnt` (a 4u/4u diode).
+
+## Cells
+
+| cell | ports | job |
+|---|---|---|
+| bias | vdd vss en bias_ok ibexp ibdet ibpi ibcm ibf | beta multiplier, start-up, power-down on en, bias_ok |
+| expvi | vdd vss en vtune ibexp ibf vpt vnt | npn13G2 exponential converter, the Itune lines |
+| ota | vdd vss vpt inp inn outp outn vcm | degenerated transconductor, Gm proportional to Itune, CMFB to vcm |
+| lossctl | vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal | start and damping pairs on both node pairs, steered by vctl against vbal |
+| detector | vdd vss en enb rst ibias v1p v1n v2p v2n refh refl hmaxp hmaxn hminp hminn hrefh hrefl cmp | comparator on V2, buffered track/holds of V1's maximum and minimum, reference channels |
+| pi | vdd vss en enb rst vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn hrefh hrefl refh refl vctl vbal | OTA-C PI biased from Itune, VREF V-I stage |
+| taco (level) | vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal rst rstb vcm | two ota, lossctl, 10 pF per node pair, VCM replica, reset clamp |
+| quadsine (top) | vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready | pin logic, sequencer, blocks |
+
+## bias
+
+A beta multiplier in weak inversion: its core current is n UT ln 4 / R,
+which is PTAT, over 35 kOhm of rsil (+3100 ppm/K), so the fixed currents
+stay within a few percent over temperature, and the weak-inversion gm/I of
+the OTAs tracks. The outputs are PMOS copies behind enable switches:
+ibexp 0.4 uA, ibf 4 uA, ibdet 2 uA, ibpi 1 uA and ibcm 0.5 uA at 2 uA of
+core current. The start-up injects only while the core is dead.
+bias_ok = NOR(okb, enb, okh): high only with en high, the loop alive and a
+headroom replica (a PMOS source into two dense NMOS diodes, about one Vbe
+tall) in saturation, so that a slow supply ramp with EN high releases the
+sequencer only once the analog stacks can work. Every node has a driven
+level in power-down.
+
+## expvi
+
+Two grounded-emitter npn13G2 devices: Q1 (Nx = 8) at ibexp and Q2
+(Nx = 1), whose base sits at vb2 = vb1 + k (VTUNE - vb1) with
+k = 22k / 100k of rsil, so
+
+    Itune = Ic1 / 8 exp(k (VTUNE - vb1) / VT)
+
+Q1's base is held low-impedance by a wide PMOS follower, whose gate is
+shifted up by an NMOS follower so that Q1's Vce = Vbe - Vsg + Vgs stays
+above 0.3 V. Q2's collector feeds the vpt diode through an enable that
+opens in power-down, so a driven VTUNE draws no supply current.
+
+## ota
+
+A doublet of PMOS pairs with 20:1 width ratios, each pair's sources
+linked by two PMOS halves whose gate comes from a diode fed Itune/4 and
+hung from their midpoint. In weak inversion that degeneration's
+conductance is proportional to Itune, so Gm = 15.3 uS per uA of Itune
+(tt) over 5 nA to 1 uA and the chord Gm at 100 mV peak stays within 1.2%
+of Gm at zero. Self-cascoded NMOS loads give Gm/go above 30, and a CMFB of
+two PMOS pairs holds the outputs at vcm. Output current into outp is
++Gm (inp - inn).
+
+## lossctl
+
+An NMOS pair steers one Itune between a start share (vctl) and a damping
+share (vbal). Each share feeds PMOS pairs on both node pairs, crossed for
+start (negative conductance) and straight for damping, so
+Geq/Gm = r tanh((vctl - vbal) / (2 n UT)), with r about 0.15, scales with
+Gm and the two nodes see the same loss.
+
+## taco
+
+The 4OTA2C loop: C dV1/dt = +Gm V2, C dV2/dt = -Gm V1, w0 = Gm / C with
+10 pF per node pair, built as two 5 pF cap_cmim halves crossed so that
+each node sees the same bottom plate. The VCM replica is 0.5 uA in a dense
+NMOS diode (0.35 V at tt). While RST is high, V2 is shorted and V1 is
+clamped at about 20 mV by a 7:4 diode-connected PMOS pair biased from
+Itune, so release starts from the same state at every frequency.
+
+## detector
+
+A comparator on the buffered V2 marks V1's extremes. V1's nodes reach the
+holds only through PMOS followers (gate load only, the same on V1 and
+V2), and each hold is copied to its output through an NMOS follower once
+held, so every output is steady for a half cycle. The PI reads
+
+    err = (hmaxp - hminp) + (hminn - hmaxn) - 2 (hrefh - hrefl)
+
+which is Vpp(V1) - VREF when refh - refl = VREF/2. One follower per node
+feeds both its maximum and its minimum hold, so its offset cancels, and
+the reference passes through channels of the same kind, so the common
+gain of the followers and the common part of the pedestals cancel.
+Phases come from cmp (high while V2 > 0) and d (cmp about 30 ns late):
+A = cmp and d, B = not cmp and not d. The maximum and refh track on A and
+copy on B; the minimum and refl the other way. RST closes every switch,
+so the PI reads a held Vpp of zero at release.
+
+## pi
+
+Four PMOS pairs compare each held extreme with the nearer reference
+(hmaxp with hrefh, hminp with hrefl, and the n side alike), so each pair
+stands at about 44 mV at balance, and sum the error into two NMOS loads,
+ea and eb. The integral path is a floating C_PI (10 pF) between plates vi
+and w, each sunk by a like copy of one load (twelve 1u/16u units in
+series) and sourced by matched PMOS copies, with a common-mode loop on
+the plates; the standing current and the copies' ratio cancel in vi - w.
+The followers put vi and w on vctl and vbal. The proportional path biases
+the followers from copies of the load currents, so vctl - vbal falls as
+the held Vpp rises. RST closes T-switches from both plates to the balance
+level pv (Geq about 0). The VREF V-I stage forces VREF across 32 kOhm of
+rsil and copies that current through 16 kOhm of matched rsil, so
+refh - refl = VREF/2 with refl on an NMOS diode at VCM's density.
+
+At 20 kHz, tt: Kp = 0.102 V of vctl - vbal per V of held Vpp error,
+integral gain 213 /s per V, zero at w0/60 and crossover near w0/17.5 with
+about 53 deg of phase margin including the one-cycle sampling delay
+(the loop gain per volt of steering is 0.2 S w0, S = 2.7 /V from
+lossctl). vctl slews at about 25 V/s both ways.
+
+## quadsine
+
+EN_INT = EN and bias_ok. CLK meets EN_INT in a NAND at the pin, so no
+clock reaches a flop in power-down, and the sequencer's RST and READY
+enter the analog only through gates with EN_INT, so both are defined in
+power-down. The sequencer runs on vddl behind a PMOS header that is off in
+power-down, and its clear holds until vddl is up. In transient benches the
+sequencer is its RTL in d_cosim (circuits/seq_logic_cosim.sp); in the
+power-down bench it is its gate netlist of the kit's standard cells.

@@ -1,0 +1,227 @@
+# Design notes
+
+Each design failure met, with its cause and fix. Figures name the run that
+made them; all are from the schematic.
+
+D1. Bias core at 2.9 uA instead of 2 uA. Cause: 4u/2u devices at 2 uA sit
+in moderate inversion, so the beta multiplier is not n UT ln K / R. Fix:
+16u/2u devices (weak inversion), K = 4, rs = 27 kOhm of rsil: 2.2 uA at tt
+(bias cell alone, scratch transient at tt, ss_cold, ff_hot).
+
+D2. Start-up kept injecting. Cause: the sense node's pull-up (0.5u/10u,
+gate at vss) is in strong inversion and matched the NMOS that should pull
+it down; the start device stayed half on. Fix: 0.3u/40u pull-up, 4u/1u
+pull-down.
+
+D3. bias_ok stayed low. Cause: the 'weak' leak that holds okn low with the
+loop dead was a gate-at-vdd 0.3u/20u NMOS, 1.8 uA in strong inversion.
+Fix: an off NMOS (gate at vss) as the leak.
+
+D4. Power-down current far over budget (900 nA at ff_hot, pd bench).
+Causes: (a) on this kit an off NMOS of long L leaks about 8 nA/um at
+ff_hot and one of minimum L about 2 nA/um (DC runs of single devices), so
+'an off device of long L in series' is wrong for NMOS; PMOS leak 0.1 nA/um
+at L = 2u; (b) mirror NMOS under a PMOS diode that power-down pulls to vdd
+(bias M2, lossctl's steering tail, the pi's mirrors) leak through the
+diode; (c) the kit's standard cells of the sequencer leak 620 nA at ff_hot
+with the clock stopped (79 cells, 19 flops). Fixes: minimum-L NMOS
+enables in series, PMOS enables at the supply side of diodes, and a PMOS
+header (20u/0.5u) that powers the sequencer down with EN_INT (its clear
+holds until its supply is up). Then 359 nA at ff_hot (pd bench); with
+the detector's logic on vdd and the supply ramped from 0 V, the sign-off
+run gives 172 nA at ff_hot and 9.4 nA at tt but 1454 nA at ss_cold: a
+node left floating in power-down conducts at the cold corner. Open.
+
+D5. VREF copy 7% low. Causes: the enable PMOS sat under the mirror diode
+with only the diode's 0.6 V of Vsg (Ms in triode), then the OTA's second
+input device had 0.09 V of Vsd (loop gain 13). Fixes: enables at the
+supply, a 4u/8u input pair (higher Vsg lifts the tail), 2u/16u NMOS
+mirror: refh - refl = 99.7, 98.8 and 100.7 mV at tt, ss_cold, ff_hot for
+VREF = 200 mV (pi alone, DC).
+
+D6. Transients stopped with 'timestep too small' (many runs). Causes found
+one by one: (a) a PMOS header on the detector's logic supply and (b) a
+Schmitt input stage in the detector: with either, ngspice stopped at a
+comparator edge (detector alone with ideal sources, tt), and in the whole
+circuit it then named unrelated nodes (HBTs, bias lines); (c) the
+npn13G2_5t with its thermal node on vss ran transients but its operating
+point with EN low did not solve (HBT at zero current); (d) an npn13G2
+diode as the headroom replica did the same. Fixes: the detector's logic on
+vdd, plain inverters, npn13G2 (4 terminals) with selft = 0 in expvi, a
+MOS-diode headroom replica. The detector alone then runs 300 us at tt
+(held-Vpp error -0.35 mV).
+
+D7. The supply source gave 0 V in transient. Cause: a bench's
+'dc X sin(0 ...)' source has a transient value of 0 plus the sine. Fix:
+the sine's offset is the supply.
+
+D8. Q1's collector at 0.27 V at VTUNE = 1.0 V (hbt_headroom, 0.3 V).
+Cause: the follower that holds vb1 low-impedance carries ibf plus the
+divider's current, up to 8 uA, and its Vsg is subtracted from Vbe. Open;
+a level shift or a smaller divider current is the next step.
+
+D9. The exponential law stops below about 0.25 to 0.35 V of VTUNE. Cause:
+there the divider draws more current out of vb1 than ibf (4 uA) can give,
+and the reference loop lets go; Itune keeps falling (monotonic), so
+tune_lo is still served, and 2 kHz lies inside the exponential range at
+the three corners (expvi DC sweeps). The tune bench takes f from the
+phase of (V1, V2) over part of a period (measure.phase_frequency), since
+a period at 0.1 V lasts seconds.
+
+D10. bias_ok's headroom replica of the OTA stack (PMOS diode over NMOS
+diode) tripped at 0.56 V at tt: the OTAs are not the tallest stack; the
+converter's reference loop (Vbe plus a PMOS source) is. Replica now a PMOS
+source into two stacked dense NMOS diodes: trip at 0.68, 0.79, 0.58 V at
+tt, ss_cold, ff_hot (bias cell alone, 10 ms supply ramp).
+
+D11. Whole-circuit runs are slow: about 3.5 ms a Newton iteration for the
+550 PSP devices, and ngspice sets trtol to 1 when XSPICE devices (d_cosim)
+are present, which shortens the steps. Not yet within 2.5 minutes a run.
+
+D12. The amplitude loop settles at 128 mVpp for VREF = 200 mV (whole
+circuit at tt, 27 kHz, 2.2 ms; doc/wake_tt.png). Suspected cause: the
+integral path's two 1/128 copies are unlike devices (NMOS 0.5u/64u from
+ea; PMOS 0.5u/16u from a 1:1 PMOS copy of eb), so C_PI balances at unequal
+diode currents, an error of tens of mV at the PI's input. A version with
+like NMOS copies for both sides and a 1:1 PMOS mirror did not regulate at
+all in the same run (V1 still growing at 476 mVpp after 1.9 ms, vctl
+rising): not understood yet; the first version is kept. Open: a bench of
+the pi alone (offset against err at zero, both versions) comes next.
+
+D13. Power-down current at ss_cold, 1,454 nA for the macro (pd bench).
+Cause: with EN low, okn and okh in the bias cell had no driver; the supply
+ramp coupled okn up, and at -20 C leakage left it at 0.56 V, which held
+the Schmitt trigger half on (1,253 nA in the bias cell alone). Fix:
+minimum-L NMOS pull-downs on enb at okn and okh. The pd bench now takes
+ipd after a 5 us and after a 1 ms supply ramp, each followed by a flat
+part: 5.2/5.0 nA at tt, 0.58/0.38 nA at ss_cold, 183/183 nA at ff_hot
+(`signoff sim signoff/quadsine.toml pd --corner C`).
+
+D14. The start-up kept injecting into the running bias core (left over
+from D2). Cause: the start-up pull-up (0.3u/40u) carries 0.19 to 0.33 uA,
+and the 4u/1u pull-down on vbn could not beat it at ss_cold: dead sat at
+0.38 V and injected 0.43 uA. Fix: a 16u/2u pull-down (a full copy of M1)
+and a minimum-L injector. dead now sits near 5 mV, and the core runs at
+2.04, 1.57 and 2.64 uA at tt, ss_cold and ff_hot (2.17, 2.26, 2.69 uA
+before; every bias output moves with it).
+
+D15. Q1's Vce below 0.3 V (D8, R16). Cause: Vce1 = Vbe - Vsg of the PMOS
+follower, and a wider follower gains only about 50 mV. Fix: an NMOS
+follower shifts the PMOS follower's gate up by its Vgs, with its sink's
+gate on Q1's base (no new bias line): Vce1 = Vbe - Vsg + Vgs. Least Vce of
+Q1 and Q2 over VTUNE 0.1 to 1.0 V: 534, 546 and 421 mV at tt, ss_cold and
+ff_hot (expvi bench). The converter's loop keeps about 90 deg of phase
+margin (.ac of the loop gain at VTUNE 0.3, 0.6, 1.0 V, three corners,
+scratch runs).
+
+D16. An off long-L NMOS in the bias start-up (xsu, 0.5u/1u) leaked 7 nA at
+ff_hot. Fix: 0.3u/0.13u, and the core's series enable cut to 1u: the bias
+cell draws 11 nA at ff_hot in power-down.
+
+D17. Whole-circuit runs did not finish in CI (D11, R17). Causes: the
+bench's 1 MHz clock ran for the whole record, gated off by a B-source, so
+its edges stayed breakpoints; bench timers were B-source integrators; the
+benches stopped each ngspice run at 3 minutes; and the two-trial trim read
+f during start-up, while f falls as the amplitude grows. Fixes: the clock
+is a pulse of 72 periods from EN (66 release RST), the supply a PWL source
+with the ripple in series, no B-source in the bench; no time limit on an
+ngspice run (the sign-off's own minutes guard a hang), each run prints its
+accepted timepoints; each trim trial runs 24 periods past release and
+reads f over its last 6, and a second trial runs only when the first lands
+more than 20% from the target. osc20k at tt with the circuits of the first
+cut: trials of 13,846 and 20,221 accepted timepoints, final 37,028 (433 s),
+f 20.19 kHz within the 2% window; the amplitude still settled at 123.6 mVpp
+(the PI, D12), THD 0.31%, quadrature error 0.02 deg, settling 1.19 ms
+(`signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0`).
+
+D18. The PI's integral path nulled at the wrong amplitude (D12, R12).
+Cause: the integral current was the difference of two unlike 1/128
+copies. On this kit an lv NMOS copy reads 12.6% high for 0.15 V more drain
+voltage (4u/4u, 0.15 to 0.3 V) and 2.4 times its ratio when its diode
+sits below 4 UT; PSP series stacks read 5 to 13% below a parallel diode of
+the same W/L, and a 2u finger differs from a 16u finger by 36 mV of Vgs.
+A first rework (eb folded onto ea at full Itune, then a class-AB
+conveyor) still read -4% at 2 kHz, tt. Fix: C_PI floats between two plates,
+each sunk by a like copy of one input load (twelve 1u/16u units in
+series) and sourced by matched 1/64 PMOS copies, with a common-mode loop
+holding the plates' mean; ratios are taken only between like structures,
+and the residue cancels by symmetry. Null within 0.35% of VREF at tt at
+the Itune of 2, 20 and 200 kHz (pi bench).
+
+D19. The PI's input pairs stood at 80 mV (R13). Fix: each held extreme is
+compared with the nearer reference (hmaxp with hrefh, hminp with hrefl,
+and so on), so every pair stands at VREF/4 times the detector's gain,
+about 44 mV, and the tails are 128 um2. MOS degeneration was not used: it
+needs a second Vsg, which 1.08 V at ss_cold does not leave.
+
+D20. At ff_hot an lv NMOS of W/L 1 carries about 40 nA at Vgs = 0, more
+than Itune at 2 kHz: the PI's plates' common mode rose to 1.22 V. Fix:
+W/L 1/4 for the input loads and the common-mode loop's NMOS. The same
+leakage holds vnt at 14 mV at ff_hot, 2 kHz, so lossctl's steering tail
+draws 3.5 times Itune there (pi bench, scratch run): open, for the
+corners' work.
+
+D21. A 512 um series copy followed its gate slowly (vctl slew +31 and
+-17 V/s). Fix: the copies' channel kept to 192 um. Power-down first read
+33 nA at ff_hot in the new PI from gate tunnelling of the closed preset
+switches (about 5 nA per um2) and L = 0.5u NMOS logic. Fix: minimum-size
+switches and minimum-L NMOS logic: 12.4 nA.
+
+D22. The integrator OTA was not source-degenerated, and its linear range
+was short (R15): the multi-tanh doublet kept 0.84 of its Gm at 100 mV
+peak with 5.5% third harmonic of current at tt (ota bench on the old
+cell), and its Gm/go was 21.6, below the 30 the quadrature needs. Fix: a
+doublet of 20:1 PMOS pairs (one 280u/0.35u device of 100 fingers against
+one of 5), each pair's two sources linked by two 64u/0.5u PMOS halves
+whose gate comes from a diode hung from their midpoint and fed Itune/4,
+so the degeneration's conductance tracks Itune in weak inversion and
+does not depend on the input common mode; self-cascoded NMOS loads. Chord
+ratio at 100 mV 1.002, 0.988, 1.007, third harmonic 0.18, 0.60, 0.15%,
+Gm/go 51, 54, 37 at tt, ss_cold, ff_hot (ota bench). Gm per Itune fell to
+15.3 uS/uA at tt (18.6 before); the trim guesses moved with it.
+
+D23. Ratios came out wrong on this kit's PSP devices. Causes: PMOS Vt
+moves about 60 mV between 4u and 24u fingers (a 6:1 pair came out about
+1:1); an NMOS diode at nanoamps sits below 4 UT, so its copies ran 12%
+high at tt and 2x at ff_hot; PMOS leaves weak inversion near 10 nA per
+square, so small doublet devices lost 12 to 20% of Gm at 1 uA; lv NMOS
+in weak inversion has an Early voltage near 1.5 V even at L = 4 to 8u. Fix:
+ratioed devices share one finger width, fractions of Itune are units in
+series, a narrow-long 0.5u/8u NMOS line with series copies (within 1% at
+tt), doublet devices of 40 and 800 squares, self-cascoded loads.
+
+D24. The OTA's CMFB first railed, then rang. Causes: a 2u/26u CMFB diode
+against 2u/4u loads gave a ratio of 3.1 instead of 6.5, and Itune/2 CMFB
+tails at 1:6 overshot 78% on a common-mode step. Fix: the CMFB diode is
+three load units in series, and unit tails at 1:3 with small loads settle
+without overshoot (scratch runs at three corners).
+
+D25. The VCM replica sat below what the degenerated OTA needs: 0.5 uA in
+a 4u/4u NMOS diode gave 0.224, 0.290 and 0.150 V at tt, ss_cold and
+ff_hot, and at 0.25 V the OTA's Gm/go falls to 25 at tt and 11 at ff_hot
+(ota bench, scratch). Fix: a 1u/8u diode, 0.35, 0.40 and 0.30 V (DC, three
+corners); the PI's refl diode follows at the same density (twelve 1u/8u
+fingers). With the held levels near 0.47 V the PI bench's null reads
+-0.60, -1.95 and +0.45% at tt, ss_cold and ff_hot, the VREF stage's
+refh - refl giving 99.45, 98.43 and 100.53 mV of it.
+
+D26. Gate-edge junction leakage of wide PMOS grows at ff_hot: the new
+OTA leaks 17 to 18.5 nA per cell in power-down (3.7 nA for the old one),
+28 nA with 4u/0.5u fingers before the fingers were cut to 2.8u/0.35u.
+
+D27. The ss_cold osc20k trial stopped at 0.507 ms with 'timestep too
+small' at expvi's Q1, while every node of expvi stood still (the record up
+to the stop). It stopped at the same instant when rerun. With
+rshunt = 1e12 ohm (1 pA per volt from every node) or gmin = 1e-11 the same
+deck ran past it (scratch runs of the trial deck to 0.6 ms). Fix: the
+whole-circuit bench sets rshunt = 1e12, a leak below 1 nA summed over the
+macro's nodes and far below every branch current that a figure reads.
+
+D28. Under the clock and d_cosim a trim trial cost 19,709 accepted
+timepoints for 24 periods at 20 kHz (osc20k, tt). The trials read only f,
+so they now take RST from a source (benches/seq_trial.sp) with one clock
+period and no d_cosim: 11,693 timepoints at the same VTUNE, and the same
+f to five digits (18.7964 kHz both, tt). The transistors and their order
+are the same in trials and final run, so a seed draws the same mismatch.
+The final run keeps the sequencer in d_cosim. A mismatch sample's final
+run stops at the step, since no sampled row reads the overshoot.
