@@ -26,6 +26,7 @@ RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
 TRIAL_SETTLED = 24        # periods from release to the end of a trial
 TRIAL_READ = 6            # periods at its end that give f
+SPUR_PERIODS = 50         # periods from release to the end of the ripple run
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
@@ -129,13 +130,12 @@ def release_frequency(folder, t0, t1):
 
 def times(f_target):
     """EN, release, VREF step, stop and the largest step for a target frequency.
-    The settled figures take the 20 cycles before the step, which comes 45
-    periods after release (2.25 ms at 20 kHz, past the 2 ms settling row);
-    15 periods after the step show its overshoot."""
+    The settled figures take the 20 cycles before the step, which comes 32
+    periods after release; 15 periods after the step show its overshoot."""
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + 45 * period
+    t_step = t_rel + 32 * period
     t_stop = t_step + 15 * period
     return t_en, t_rel, t_step, t_stop, min(period / 100, 0.5e-6)
 
@@ -156,7 +156,8 @@ def osc(args):
     t_trial = t_rel + TRIAL_SETTLED * period
     for trial in range(1, 3):
         folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
-                                                              "n_clk": 1, "t_release": t_en + RST_TRIAL}, trial=True)
+                                                              "n_clk": 1, "t_release": t_en + RST_TRIAL,
+                                                              "ripple": 0}, trial=True)
         spent += count
         f_now = release_frequency(folder, t_trial - TRIAL_READ * period, t_trial)
         print(f"# trial {trial}: vtune = {vtune:.5f} V, f = {f_now / 1e3:.4f} kHz")
@@ -165,8 +166,13 @@ def osc(args):
             break
     print(f"vtune_v = {vtune:.6g}")
 
-    # a mismatch sample has no step: no sampled row reads the overshoot
-    if mismatch_sample():
+    # the ripple run and a mismatch sample have no step: no row of theirs
+    # reads the overshoot; the spur needs 41 settled periods
+    if args.ripple:
+        t_spur = t_rel + SPUR_PERIODS * period
+        final = {"t_step": 1, "t_stop": t_spur}
+        window = ["--t-end", str(t_spur)]
+    elif mismatch_sample():
         final = {"t_step": 1, "t_stop": t_step}
         window = ["--t-end", str(t_step)]
     else:

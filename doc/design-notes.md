@@ -209,13 +209,23 @@ D26. Gate-edge junction leakage of wide PMOS grows at ff_hot: the new
 OTA leaks 17 to 18.5 nA per cell in power-down (3.7 nA for the old one),
 28 nA with 4u/0.5u fingers before the fingers were cut to 2.8u/0.35u.
 
-D27. The ss_cold osc20k trial stopped at 0.507 ms with 'timestep too
-small' at expvi's Q1, while every node of expvi stood still (the record up
-to the stop). It stopped at the same instant when rerun. With
-rshunt = 1e12 ohm (1 pA per volt from every node) or gmin = 1e-11 the same
-deck ran past it (scratch runs of the trial deck to 0.6 ms). Fix: the
-whole-circuit bench sets rshunt = 1e12, a leak below 1 nA summed over the
-macro's nodes and far below every branch current that a figure reads.
+D27. Whole-circuit runs stop with 'timestep too small' at expvi's Q1
+while every node of expvi stands still: the ss_cold trial at 0.507 ms, and
+the ss_cold final run on a clock edge (the 17th, 26.5 us; 36.77 us with
+the clock's phase moved by 0.27 us). With reltol = 3e-4 even tt trials
+stopped. rshunt = 1e12 or gmin = 1e-11 carried the ss_cold trial past its
+stop; gmin = 1e-10, abstol, vntol, chgtol, pivrel and pivtol, KLU, trap,
+10 ns clock edges, more capacitance at Q1's collector, base or follower
+gate, and Q1 as eight Nx = 1 instances did not carry the final run past
+the clock edges (scratch reruns of the failing decks at ss_cold). The
+trial deck with the 72-period clock and no d_cosim stops at the same edge,
+so d_cosim is not the cause. Kept: rshunt = 1e12 in the whole-circuit
+bench (1 pA per volt from each node, below 1 nA summed), Q1 as eight unit
+devices like Q2, and a 0.5u/4u level-shift follower that puts Q1's
+collector 0.12 V above its base at ss_cold (it was 0.02 V). Open: the
+osc20k final run at ss_cold; its rows are listed with the ss_cold trial's
+figures (196.4 mVpp, THD 0.16% at 17.1 kHz). The tune runs at ss_cold,
+with the clock, finish.
 
 D28. Under the clock and d_cosim a trim trial cost 19,709 accepted
 timepoints for 24 periods at 20 kHz (osc20k, tt). The trials read only f,
