@@ -130,12 +130,12 @@ def release_frequency(folder, t0, t1):
 
 def times(f_target):
     """EN, release, VREF step, stop and the largest step for a target frequency.
-    The settled figures take the 20 cycles before the step, which comes 32
+    The settled figures take the 20 cycles before the step, which comes 40
     periods after release; 15 periods after the step show its overshoot."""
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + 32 * period
+    t_step = t_rel + 40 * period
     t_stop = t_step + 15 * period
     return t_en, t_rel, t_step, t_stop, min(period / 100, 0.5e-6)
 

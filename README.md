@@ -6,16 +6,16 @@ analyser. It delivers a 200 mVpp differential I and Q pair, tunable from
 2 kHz to 200 kHz by an exponential control voltage, from one 1.08 to 1.32 V
 supply over -20 to 85 C, with power-down and a defined wake-up.
 
-A 4OTA2C loop of weak-inversion multi-tanh OTAs on cap_cmim oscillates; a
-start OTA and a damping OTA, steered by the PI controller, set its net
-loss. An npn13G2 exponential converter makes the tuning current Itune that
-biases every OTA and the PI, so the loop dynamics scale with frequency. A
-maxima-sampling detector (a comparator on V2's zero crossings, buffered
-track/holds of V1's maximum and minimum) gives one amplitude sample per
-half cycle, compared with VREF (1 V/V) in an OTA-C PI loop. A
-beta-multiplier biases the fixed blocks; a SystemVerilog sequencer holds
-the loop in reset for 64 clocks after enable and raises READY 32768 clocks
-later.
+A 4OTA2C loop of source-degenerated weak-inversion OTAs on cap_cmim
+oscillates; a start OTA and a damping OTA, steered by the PI controller,
+set its net loss. An npn13G2 exponential converter makes the tuning
+current Itune that biases every OTA and the PI, so the loop dynamics
+scale with frequency. A maxima-sampling detector (a comparator on V2's
+zero crossings, buffered track/holds of V1's maximum and minimum) gives
+one amplitude sample per half cycle, compared with VREF (1 V/V) in an
+OTA-C PI loop. A beta multiplier biases the fixed blocks; a SystemVerilog
+sequencer holds the loop in reset for 64 clocks after enable and raises
+READY 32768 clocks later.
 
 ```
           VTUNE                      VREF        CLK   EN
