@@ -40,27 +40,7 @@ READY 32768 clocks later.
 
 ## Results
 
-| figure | value | run (schematic) |
-|---|---|---|
-| wake-up and regulation | oscillates from the 20 mV kick and regulates, but at 128 mVpp instead of 200 (settled within 5% 0.94 ms after EN, first peak 24% over) | whole circuit at tt, 27 kHz (VTUNE 0.64 V, not trimmed), benches/quadsine_tb.sp written by benches/osc.py, 2.2 ms; plot doc/wake_tt.png |
-| supply current | 52 uA at about 20 kHz | the same kind of run, tt |
-| power-down current | 172 nA at ff_hot, 9.4 nA at tt, but 1454 nA at ss_cold (row: 200) | pd bench in `signoff run signoff/quadsine.toml` (CI) |
-| Gm of the integrator OTA | 18.6 uS per uA of Itune, proportional within 2% from 5 nA to 0.5 uA; 14% compression at 100 mV | OTA DC sweep, tt |
-| VREF to refh - refl | 99.7, 98.8, 100.7 mV for 200 mV | pi DC, tt, ss_cold, ff_hot |
-| bias_ok on a 10 ms supply ramp | trips at 0.68, 0.79, 0.58 V | bias cell alone, tt, ss_cold, ff_hot |
-| sequencer | rst falls on clock 66 after EN_INT, READY on 32834; no unknown output | `bash tb/run_reset.sh` (Icarus) |
-| sequencer through the kit's flow | 0 routing violations, setup slack 499.1 ns, hold slack 0.142 ns (slow and fast corners, 5% derate) | `bash flow/run.sh` |
-
-No transistor row of the specification is met yet: every one is listed in
-signoff/pending with its reason and best figure. The first-cut runs above
-other than the sign-off's were made in a scratch folder with the committed
-circuits and bench (design-notes D6, D11 say why the sign-off's own runs
-do not finish yet: a whole-circuit run takes about 12 minutes, and CI
-stops each at 3).
-
-Every figure above comes from the schematic (transistors, no layout yet)
-and names the run that made it. The full table with every corner is
-written by the sign-off run into build/signoff/quadsine/spec/table.md.
+@RESULTS@
 
 ## Two commands
 
@@ -85,12 +65,19 @@ met or not built yet, each with its reason and best figure. The last line
 of a run is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that all that failed is on the pending list.
 
-Two things the benches do that a reader must know:
-- CLK is held low by the benches from 20 us after RST falls, so READY
-  (33 ms later) is never reached in a transistor run; the sequencer's own
-  bench in Icarus judges READY's count.
+Things the benches do that a reader must know:
+- The bench's clock is a pulse of 72 periods of 1 MHz from EN (RST needs
+  66), then low, so READY (33 ms later) is never reached in a transistor
+  run; the sequencer's own bench in Icarus judges READY's count.
 - The ripple bench (50 mVpp of 1 MHz in series with VDD) stands for the
   logic's supply noise, since the clock is held in the transistor runs.
+- VTUNE is trimmed to the target frequency by trial runs that read f once
+  the amplitude has settled; trials take RST from a source and run
+  without d_cosim (benches/seq_trial.sp), with the same transistors as
+  the final run. No amplitude is printed unless the final run's f is
+  within 2% of the target.
+- Each ngspice run prints its accepted timepoints, and CI prints them with
+  each bench's time (scripts/bench_times.py).
 
 ## Layout of the repository
 

@@ -233,5 +233,12 @@ so they now take RST from a source (benches/seq_trial.sp) with one clock
 period and no d_cosim: 11,693 timepoints at the same VTUNE, and the same
 f to five digits (18.7964 kHz both, tt). The transistors and their order
 are the same in trials and final run, so a seed draws the same mismatch.
-The final run keeps the sequencer in d_cosim. A mismatch sample's final
-run stops at the step, since no sampled row reads the overshoot.
+The final run keeps the sequencer in d_cosim. The final run steps VREF 40
+periods after release and ends 15 periods later (10 periods left too few
+whole cycles for the overshoot's final value at 200 kHz, and 32 periods
+put the settled window before the end of settling at 200 kHz, ss_cold);
+a mismatch sample's final run stops at the step, since no sampled row
+reads the overshoot, and the ripple run ends 50 periods after release
+with no step, for the spur's 41 settled periods. osc20k at tt: one trial
+of 12,017 and a final of 28,544 accepted timepoints (32 periods before the
+step); osc200k at tt: 11,430 and 26,275.
