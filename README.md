@@ -40,7 +40,38 @@ READY 32768 clocks later.
 
 ## Results
 
-@RESULTS@
+Figures from the schematic (transistors, estimated wire loads; the
+detector is not drawn yet), from `signoff run signoff/quadsine.toml` in
+CI unless a row names another run. The full table with every corner is
+written into build/signoff/quadsine/spec/table.md.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | not measured (ngspice stops, D27) | 203.6 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 200.0 | 194.3 | 203.4 |
+| THD at 20 kHz, % | at most 1.5 | 0.072 | not measured | 0.186 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.012 | not measured | 0.76 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | not measured | 0.41 |
+| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.7 / 4.5 | not measured / 2.9 | 1.2 / 3.8 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 81.5 | | |
+| power-down current, nA | at most 200 | 4.90, 4.60 | not measured (D31) | 194.0, 193.7 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | @spur@ | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0011 | @floss@ | @floff@ |
+| f at VTUNE 1.0 V, kHz | at least 200 | 349 | @fhiss@ | @fhiff@ |
+| least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | @vcess@ | @vceff@ |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over); sample 1 not measured (D27) | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 184.3 to 215.9 | | |
+
+The whole circuit from EN at tt, 20 kHz (doc/wake_tt.png, from
+`signoff sim signoff/quadsine.toml osc20k --corner tt` with the bench's
+step at 32 periods):
+
+![wake-up at tt](doc/wake_tt.png)
+
+Every row not met and every part not built yet is listed in
+signoff/pending with its reason and best figure. The osc20k final run at
+ss_cold and mismatch sample 1's trial stop with 'timestep too small' at
+the converter's HBT (doc/design-notes.md, D27).
 
 ## Two commands
 
@@ -84,6 +115,7 @@ Things the benches do that a reader must know:
 circuits/ (one block a file), benches/ (ngspice decks and the command
 benches' driver), measure/ (Python measurements and their tests), rtl/
 (the sequencer), tb/ (its Icarus bench), flow/ (the sequencer through the
-kit's OpenROAD flow), signoff/ (configuration, locked limits copy,
-pending), tests/ (cases, fixtures, planted faults), doc/ (datasheet,
-design notes, review table, plots).
+kit's OpenROAD flow), signoff/ (quadsine.toml for the whole macro,
+detector.toml for the detector alone, the locked limits copies, pending),
+tests/ (cases, fixtures, planted faults), doc/ (datasheet, blocks, design
+notes, review table, plots).

@@ -1,4 +1,4 @@
-# quadsine datasheet (first cut, schematic)
+# quadsine datasheet (schematic)
 
 Amplitude-regulated quadrature sine source, IHP SG13G2. Every figure below
 names its run and comes from the schematic (transistors, estimated wire
@@ -23,18 +23,24 @@ inputs through the benches' source impedances (benches/quadsine_tb.sp).
 
 ## Parameters
 
-| parameter | limit | figure | run |
+Schematic figures from `signoff run signoff/quadsine.toml` (CI), worst of
+the three corners where a row holds at every corner; a row that is not met
+at a corner says so. The sign-off's table with every corner is
+build/signoff/quadsine/spec/table.md.
+
+| parameter | limit | figure | corners |
 |---|---|---|---|
-| differential amplitude, 20 kHz | 184 to 216 mVpp | 128 mVpp (at 27 kHz, untrimmed) | whole circuit, tt, 2.2 ms (doc/wake_tt.png) |
-| settling from EN to 5% | at most 2 ms | 0.94 ms (to its own 128 mVpp) | the same run |
-| first envelope peak over final | project goal 20% | 24% | the same run |
-| supply current | at most 100 uA at 200 kHz | 52 uA at about 20 kHz | the same run |
-| power-down current | at most 200 nA | 172 nA at ff_hot, 9.4 nA at tt, 1454 nA at ss_cold | pd bench in `signoff run signoff/quadsine.toml` (CI) |
-| held-Vpp error of the detector | (budget 1% of 200 mV) | -0.42 mV | benches/detector_tb.sp at tt |
-| detector supply | (budget 14 uA) | 20.4 uA with its 2 uA bias input | benches/detector_tb.sp at tt |
-| integrator Gm per unit of Itune | proportional | 18.6 uS/uA, within 2% from 5 nA to 0.5 uA | OTA DC sweep, tt |
-| bias_ok trip on a 10 ms ramp | above the analog's need | 0.68 / 0.79 / 0.58 V | bias cell alone, tt / ss_cold / ff_hot |
-| converter HBT Vce at VTUNE = 1.0 V | at least 300 mV | 269 mV (Q1) | expvi DC sweep, tt, ss_cold, ff_hot |
+| differential amplitude, 20 kHz | 184 to 216 mVpp | 199.6 (tt), 203.6 (ff_hot) | ss_cold not measured (D27) |
+| differential amplitude, 200 kHz | 184 to 216 mVpp | 200.0 (tt), 194.3 (ss_cold), 203.4 (ff_hot) | all |
+| THD, 20 kHz | at most 1.5% | 0.072 (tt), 0.186 (ff_hot) | ss_cold not measured |
+| quadrature error, 20 kHz | at most 3 deg | 0.012 (tt), 0.76 (ff_hot) | ss_cold not measured |
+| EN to within 5% of the final amplitude, 20 kHz | at most 2 ms | 0.26 (tt), 0.41 (ff_hot) | ss_cold not measured |
+| supply current, 200 kHz | at most 100 uA | 81.5 | tt |
+| power-down current | at most 200 nA | 4.90, 4.60 (tt), not measured (D31) (ss_cold), 194.0, 193.7 (ff_hot) | all, after a 5 us and a 1 ms ramp |
+| spur, 50 mVpp of 1 MHz on VDD | at most -40 dBc | @spur@ | tt |
+| integrator Gm per Itune | | 15.3 uS/uA at tt, within 3.2% from 5 nA to 1 uA | ota bench |
+| PI null against VREF | project row, within 2% | -0.60 / -1.95 / +0.45% | pi bench, tt / ss_cold / ff_hot |
+| detector held-Vpp error, 200 kHz alone | at most 2% | 0.33 / 0.01 / 1.27% | det bench, tt / ss_cold / ff_hot |
 
 Rows not yet measured by the sign-off, and why, are listed in
 signoff/pending.

@@ -242,3 +242,28 @@ reads the overshoot, and the ripple run ends 50 periods after release
 with no step, for the spur's 41 settled periods. osc20k at tt: one trial
 of 12,017 and a final of 28,544 accepted timepoints (32 periods before the
 step); osc200k at tt: 11,430 and 26,275.
+
+D29. Amplitude under mismatch: the osc20k samples 2 to 8 read 7.33, 5.66,
+2.32, 0.61, 1.17, 8.18 and 5.31% of amplitude error (worst of I and Q),
+and the osc200k samples follow the same draws (sample 2: 7.84%, sample 3:
+5.59%), so the error comes from frequency-independent offsets. The PI's
+own offset under mismatch is 4.9 mV sigma at 20 kHz (pi bench, 8 samples,
+tt), 2.4% of VREF against the 1% of its budget: the weak-inversion copies
+of the integral path set it (per 1% of device error the null moves
+2.7 mV for the load/copy ratio, 0.6 mV for a tail, 0.4 mV for a pair
+device). Open: larger or fewer copies, or references at the common mode
+plus and minus VREF/4 (about 35% more signal at the pairs).
+
+D30. Two sign-off runs of quadsine.toml left running at once on this
+machine (16 command benches on 8 cores) ran every bench at half speed, and
+the osc benches' 40-minute guard stopped runs that were still making
+progress. Fix: the osc, ripple and tune benches allow 90 minutes (still a
+guard against a hang), and .ci/run passes -j with the machine's core
+count.
+
+D31. Since Q1 became eight Nx = 1 HBTs and the level-shift follower
+0.5u/4u (D27), the pd bench's operating point at ss_cold no longer solves:
+'timestep too small' at the initial timepoint, at one of the unit HBTs,
+which sit at zero current in power-down (CI's pd run at ss_cold). With one
+Nx = 8 device and the 2u/1u follower it read 0.58 and 0.38 nA there. Which
+of the two changes causes it was not run. Open, and listed.
