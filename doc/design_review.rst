@@ -86,7 +86,7 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - high
      - CLK NAND at the pin; sequencer behind a PMOS header; the pd bench
        runs the gate netlist of the kit's cells.
-     - ipd at every corner after a fast and a slow supply ramp: @ipd@.
+     - ipd at every corner after a fast and a slow supply ramp: 4.90 and 4.60 nA at tt, 194.0 and 193.7 nA at ff_hot; at ss_cold the bench's operating point no longer solves (listed, design-notes D31).
    * - R10
      - The passives did not fit the area.
      - medium
@@ -107,7 +107,7 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        and is caught by pi_null.
      - pi bench: null at -0.35, -0.33, -0.32% of VREF at the Itune of 2,
        20 and 200 kHz (tt, before the VCM change), -0.60 to -0.62% after
-       it; amp_20k and amp_200k at every corner: @amp@.
+       it; amp_20k and amp_200k at every corner: 200.0 and 199.6 mVpp at tt (200 and 20 kHz), 203.4 and 203.6 at ff_hot, 194.3 at ss_cold (200 kHz); 20 kHz at ss_cold not measured (CI).
    * - R13
      - The PI's input pairs stood at 80 mV, 0.29x of their gm; tail
        mismatch moved the null 12x more.
@@ -120,7 +120,7 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - okn and okh float in power-down: 1,454 nA at ss_cold.
      - high
      - Minimum-L NMOS pull-downs on enb at okn and okh.
-     - ipd after a 5 us and a 1 ms supply ramp: @ipd@.
+     - ipd after a 5 us and a 1 ms supply ramp: 4.90 and 4.60 nA at tt, 194.0 and 193.7 nA at ff_hot; at ss_cold the bench's operating point no longer solves (listed, design-notes D31).
    * - R15
      - The integrator OTA is not source-degenerated: chord Gm 0.84 at
        100 mV peak, third harmonic 5.5%.
@@ -134,7 +134,7 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - medium
      - NMOS follower level shift on the PMOS follower's gate.
      - expvi bench: least Vce 534, 546, 421 mV over VTUNE 0.1 to 1.0 V;
-       hbt_headroom (tune bench): @vce@.
+       hbt_headroom (tune bench): 679, 545, 571 mV at tt, ss_cold, ff_hot (CI).
    * - R17
      - Whole-circuit runs did not finish; the trim missed 20 kHz.
      - high

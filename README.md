@@ -56,10 +56,10 @@ written into build/signoff/quadsine/spec/table.md.
 | supply current at 200 kHz, uA | at most 100 (tt) | 81.5 | | |
 | power-down current, nA | at most 200 | 4.90, 4.60 | not measured (D31) | 194.0, 193.7 |
 | spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | @spur@ | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.0011 | @floss@ | @floff@ |
-| f at VTUNE 1.0 V, kHz | at least 200 | 349 | @fhiss@ | @fhiff@ |
-| least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | @vcess@ | @vceff@ |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over); sample 1 not measured (D27) | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0011 | 0.00056 | 0.65 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 349 | 257 | 465 |
+| least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over, 216.4); sample 1 not measured (D27) | | |
 | amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 184.3 to 215.9 | | |
 
 The whole circuit from EN at tt, 20 kHz (doc/wake_tt.png, from
