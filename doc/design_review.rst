@@ -59,7 +59,7 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        adds the envelope's sidebands.
      - tests/test_measure_spur.py (a -35 dBc line at exactly 1 MHz reads
        -35 +- 0.5 dBc; a 500 Hz AM pair is found); ripple bench:
-       @spur@.
+       -42.4 dBc at tt (CI).
    * - R6
      - No power-on reset: with EN tied high RST was skipped.
      - high

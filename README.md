@@ -47,19 +47,19 @@ written into build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | not measured (ngspice stops, D27) | 203.6 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | not measured (ngspice stops, design notes D27) | 203.6 |
 | amplitude at 200 kHz, mVpp | 184 to 216 | 200.0 | 194.3 | 203.4 |
 | THD at 20 kHz, % | at most 1.5 | 0.072 | not measured | 0.186 |
 | quadrature error at 20 kHz, deg | at most 3 | 0.012 | not measured | 0.76 |
 | EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | not measured | 0.41 |
 | overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.7 / 4.5 | not measured / 2.9 | 1.2 / 3.8 |
 | supply current at 200 kHz, uA | at most 100 (tt) | 81.5 | | |
-| power-down current, nA | at most 200 | 4.90, 4.60 | not measured (D31) | 194.0, 193.7 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | @spur@ | | |
+| power-down current, nA | at most 200 | 4.90, 4.60 | not measured (design notes D31) | 194.0, 193.7 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -42.4 | | |
 | f at VTUNE 0.1 V, kHz | at most 2 | 0.0011 | 0.00056 | 0.65 |
 | f at VTUNE 1.0 V, kHz | at least 200 | 349 | 257 | 465 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over, 216.4); sample 1 not measured (D27) | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over, 216.4); sample 1 not measured (design notes D27) | | |
 | amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 184.3 to 215.9 | | |
 
 The whole circuit from EN at tt, 20 kHz (doc/wake_tt.png, from
@@ -108,7 +108,10 @@ Things the benches do that a reader must know:
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
-  each bench's time (scripts/bench_times.py).
+  each bench's time (scripts/bench_times.py). In the last clean-clone run
+  of .ci/run on 8 cores the whole run took 59 minutes, the sign-off's
+  spec check 57; an osc20k bench at tt took 46,598 accepted timepoints
+  (trial 12,017, final 34,581).
 
 ## Layout of the repository
 
