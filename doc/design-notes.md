@@ -265,5 +265,8 @@ D31. Since Q1 became eight Nx = 1 HBTs and the level-shift follower
 0.5u/4u (D27), the pd bench's operating point at ss_cold no longer solves:
 'timestep too small' at the initial timepoint, at one of the unit HBTs,
 which sit at zero current in power-down (CI's pd run at ss_cold). With one
-Nx = 8 device and the 2u/1u follower it read 0.58 and 0.38 nA there. Which
-of the two changes causes it was not run. Open, and listed.
+Nx = 8 device and the 2u/1u follower it read 0.58 and 0.38 nA there. With
+one Nx = 8 device and the 0.5u/4u follower it reads 0.60 and 0.35 nA (pd
+bench at ss_cold, scratch copy of the tree), so the unit devices cause it.
+Open, and listed: one Nx = 8 device with the new follower has not been run
+in the whole-circuit benches yet.
