@@ -4,17 +4,9 @@
 xinp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* reference device, eight unit emitters, so Q2 at the same Vbe carries an
-* eighth; repeated units, since one Nx=8 instance stopped transients at
-* ss_cold. selft=0 on every HBT: with self-heating the operating point met NaN.
-xq1a ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1b ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1c ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1d ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1e ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1f ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1g ibexp ibf vss vss npn13G2 Nx=1 selft=0
-xq1h ibexp ibf vss vss npn13G2 Nx=1 selft=0
+* reference device, Nx=8, so Q2 at the same Vbe carries an eighth.
+* selft=0 on every HBT: with self-heating the operating point met NaN.
+xq1 ibexp ibf vss vss npn13G2 Nx=8 selft=0
 
 * compensation, dominant pole at Q1's collector
 xcc ibexp vss cap_cmim w=18u l=18u
