@@ -28,6 +28,9 @@ TRIAL_SETTLED = 24        # periods from release to the end of a trial
 TRIAL_READ = 6            # periods at its end that give f
 SPUR_PERIODS = 50         # periods from release to the end of the ripple run
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
+# largest steps of the reruns of a transient that stopped on 'Timestep too
+# small' at expvi's Q1 (design notes D32, D35)
+RETRY_TMAX = (0.1e-6, 0.04e-6)
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -91,23 +94,51 @@ def timepoints(log_text):
     return found["Accepted"], found["Rejected"]
 
 
+def stopped_at_small_step(log_text):
+    """True when the only fault in an ngspice log is a transient that
+    stopped on 'Timestep too small'."""
+    lines = log_text.splitlines()
+    if not any("Timestep too small" in line for line in lines):
+        return False
+    others = [line for line in lines if ("rror" in line or "aborted" in line or "too small" in line)
+              and "Timestep too small" not in line and "tran simulation(s) aborted" not in line
+              and "incomplete or empty netlist" not in line]
+    return not others
+
+
 def run(run_dir, name, params, trial=False):
-    """One ngspice run in its own folder; returns the folder and its accepted timepoints."""
+    """One ngspice run in its own folder; returns the folder and its accepted
+    timepoints. A transient that stops on 'Timestep too small' is run again
+    with a smaller largest step, at most len(RETRY_TMAX) times, and says so."""
+    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]]
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, name, params, trial)
-    start = time.monotonic()
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
-    if done.returncode != 0 or bad or not (folder / "run.txt").is_file():
+    stopped = 0
+    for attempt, tmax in enumerate(tries):
+        if attempt:
+            (folder / "ngspice.log").rename(folder / f"ngspice.stopped{attempt}.log")
+        for old in ("run.txt", "aux.txt"):
+            (folder / old).unlink(missing_ok=True)
+        deck = write_deck(folder, name, params | {"tmax": tmax}, trial)
+        start = time.monotonic()
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines() if "rror" in line or "aborted" in line or "too small" in line]
+        if done.returncode == 0 and not bad and (folder / "run.txt").is_file():
+            break
+        if attempt + 1 < len(tries) and stopped_at_small_step(text):
+            count, _ = timepoints(text)
+            stopped += count
+            print(f"# {name}: ngspice stopped after {count} accepted timepoints ({bad[0].strip()}); "
+                  f"rerun with tmax = {tries[attempt + 1] * 1e9:.0f} ns", flush=True)
+            continue
         print(f"# {name}: ngspice failed (exit {done.returncode}): {bad[:3]}", file=sys.stderr)
         sys.exit(1)
     accepted, rejected = timepoints(text)
     print(f"# run {name} took {time.monotonic() - start:.1f} s, {accepted} accepted timepoints "
-          f"({rejected} rejected)", flush=True)
-    return folder, accepted
+          f"({rejected} rejected), tmax {tmax * 1e9:.0f} ns", flush=True)
+    return folder, accepted + stopped
 
 
 def mismatch_sample():

@@ -4,13 +4,11 @@ quadsine tb: the whole circuit from EN, VREF stepped +5% late
 .csparam t_stop={t_stop}
 .csparam tmax={tmax}
 
-* supply, ripple in series; vdd measures the current. 1 mohm, not 1 ohm:
-* through 1 ohm ngspice lost Newton convergence at expvi's Q1 on clock and
-* EN edges in some runs.
+* supply through 1 ohm, ripple in series; vdd measures the current
 vsup vdd_a 0 pwl(0 0 {t_ramp} {vdd})
 vrip vdd_b vdd_a sin(0 {ripple / 2} {f_ripple})
 vdd vdd_src vdd_b 0
-rvdd vdd_src vdd 1m
+rvdd vdd_src vdd 1
 vss vss 0 0
 
 * EN through 1 kOhm, 2 ns edge; en_tied=1 ties it to the supply instead

@@ -30,3 +30,19 @@ def test_missing_repeated_or_garbled_counts_fail():
         osc.timepoints(LOG.replace("= 5518", "= 55x8"))
     with pytest.raises(ValueError):
         osc.timepoints("")
+
+
+STOP = """doAnalyses: TRAN:  Timestep too small; time = 2.65e-05, timestep = 6.25e-19: trouble with xdut.xexp.xq1
+tran simulation(s) aborted
+Error: incomplete or empty netlist
+Accepted timepoints = 2536
+Rejected timepoints = 951
+"""
+
+
+def test_a_stop_on_a_small_step_is_told_from_other_faults():
+    assert osc.stopped_at_small_step(STOP)
+    assert not osc.stopped_at_small_step(STOP + "Error: no such vector xdut.vtune\n")
+    assert not osc.stopped_at_small_step("Error: no such vector xdut.vtune\n")
+    assert not osc.stopped_at_small_step(LOG)
+    assert not osc.stopped_at_small_step("")

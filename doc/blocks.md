@@ -62,11 +62,15 @@ opens in power-down, so a driven VTUNE draws no supply current.
 A doublet of PMOS pairs with 20:1 width ratios, each pair's sources
 linked by two PMOS halves whose gate comes from a diode fed Itune/4 and
 hung from their midpoint. In weak inversion that degeneration's
-conductance is proportional to Itune, so Gm = 15.3 uS per uA of Itune
-(tt) over 5 nA to 1 uA and the chord Gm at 100 mV peak stays within 1.2%
-of Gm at zero. Self-cascoded NMOS loads give Gm/go above 30, and a CMFB of
-two PMOS pairs holds the outputs at vcm. Output current into outp is
-+Gm (inp - inn).
+conductance is proportional to Itune, so Gm = 15.2 uS per uA of Itune
+(tt) within 3% over 5 nA to 1 uA at every corner, and the chord Gm at
+100 mV peak stays within 1.5% of Gm at zero. The tails are cascoded from
+an Itune/4 replica of the vpt diode, so their drains sit near vpt as the
+diode's does. Dummy PMOS with their wells on the tails' cascode nodes
+return the pair sources' junction leakage to the outputs, which matters
+at ff_hot below about 20 nA. Self-cascoded NMOS loads give Gm/go above
+30, and a CMFB of two PMOS pairs holds the outputs at vcm. Output current
+into outp is +Gm (inp - inn).
 
 ## lossctl
 

@@ -270,3 +270,56 @@ one Nx = 8 device and the 0.5u/4u follower it reads 0.60 and 0.35 nA (pd
 bench at ss_cold, scratch copy of the tree), so the unit devices cause it.
 Open, and listed: one Nx = 8 device with the new follower has not been run
 in the whole-circuit benches yet.
+
+D32. The 'timestep too small' at Q1 (D27) depends on the run's exact
+trajectory, not on the circuit's state. In scratch decks run to 45 us at
+ss_cold, shifting the clock's phase by 0.13 us moved the failure of the
+osc20k run to another edge (33.6 us), and by 0.27 us removed it.
+Shifting EN by 70 or 190 ns made sample 1's failing trial pass. None of
+these removed it: maxord = 1, trtol = 7 (no d_cosim), itl4 = 50,
+reltol = 1e-5, a 10 pF cap from vdd to vss, and Q1 as one Nx = 8 device.
+They only moved the failing edge. A smaller tmax helped. At 0.1 us the
+ss_cold final run and samples 1 and 2 finished (signoff sim osc20k, scratch
+copy of the tree). At 0.2 us the run failed at the third edge. At 20 kHz,
+0.1 us cost 55,012 timepoints in the tt final run against 34,581. Feeding
+the supply through 1 mohm instead of 1 ohm let all 7 of those decks pass,
+at three clock phases and three EN times. The clean-clone run of .ci/run
+with 1 mohm then stopped the osc20k trial at ff_hot 60 ns after EN, so
+1 mohm does not remove the failure either. The cause inside ngspice was
+not found, and the bench feeds the supply through 1 ohm again. With
+tmax = 0.1 us and 1 ohm, the osc20k run at ss_cold read 196.1 mVpp,
+THD 0.156%, quadrature error 0.002 deg and settling 0.40 ms (signoff sim
+osc20k --corner ss_cold, scratch copy of the tree).
+
+D33. At ff_hot the OTA's Gm per Itune at 5 nA read 20.2% above its value
+at 68 nA (ota bench). Isolating each source with ideal stand-ins (scratch
+decks) showed three causes:
+- The PMOS junctions at the pairs' sources leak about 5 pA per um of edge,
+  2.8 nA a pair against 15 nA of tails (+9.5%).
+- The Itune diode has only 86 mV (3 UT) of Vsd, so saturated copies run
+  9% high (+6%).
+- The NMOS line sits at 2 UT (+3.5%).
+The input devices' Vsd being near their Vsg cost under 2%. The fix has
+three parts:
+- Tail cascodes, biased from an Itune/4 replica of the diode, hold the
+  copies' drains near vpt.
+- Leakage dummies, each with its well on a tail's cascode node, return the
+  junction current to the output.
+- Degeneration halves of 18u instead of 64u, ratio 9, which also flattens
+  ss_cold at 1 uA.
+The ota bench now reads gm_itune_dev_pct 0.91, 2.92 and 0.74% at tt,
+ss_cold and ff_hot. Gm per Itune reads 15.21, 18.18 and 12.71 uS per uA,
+and every ota row is met (signoff sim ota at each corner).
+
+D34. Q1 is one Nx = 8 device again (D31). Unit devices did not remove the
+transient failure (D32) and broke the pd bench's operating point at
+ss_cold. The pd bench reads ipd 0.57 and 0.34 nA at ss_cold and 189.9 nA
+at ff_hot, with the new OTA (signoff sim pd at each corner).
+
+D35. Because the stop depends on the trajectory (D32), benches/osc.py
+reruns a transient that stopped on 'Timestep too small', and nothing else,
+with a smaller largest step. It tries 0.1 us first and then 40 ns. It
+prints each stop and counts the stopped run's timepoints in the bench's
+cost. A run that stops at every step, or fails any other way, still fails
+the bench. Reruns cost timepoints only where a stop occurred. A tmax of
+0.1 us in every run would have cost about 60% more at 20 kHz (D32).
