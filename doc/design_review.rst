@@ -120,15 +120,18 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - okn and okh float in power-down: 1,454 nA at ss_cold.
      - high
      - Minimum-L NMOS pull-downs on enb at okn and okh.
-     - ipd after a 5 us and a 1 ms supply ramp: 4.90 and 4.60 nA at tt, 194.0 and 193.7 nA at ff_hot; at ss_cold the bench's operating point no longer solves (listed, design-notes D31).
+     - ipd after a 5 us and a 1 ms supply ramp: 4.81 and 4.56 nA at tt,
+       0.57 and 0.34 nA at ss_cold, 189.9 and 189.8 nA at ff_hot (CI,
+       commit 91359d7; Q1 as one Nx = 8 device, design-notes D34).
    * - R15
      - The integrator OTA is not source-degenerated: chord Gm 0.84 at
        100 mV peak, third harmonic 5.5%.
      - high
-     - PMOS doublet with MOS degeneration biased from the tail.
-     - ota bench: chord 1.002, 0.988, 1.007; Gm per Itune within 3.2 and
-       4.6% over 5 nA to 1 uA at tt and ss_cold, 20.2% at ff_hot (listed);
-       thd_20k: 0.072 and 0.065% (I, Q) at tt, 0.179 and 0.186% at ff_hot.
+     - PMOS doublet with MOS degeneration biased from the tail; tail
+       cascodes and leakage dummies for ff_hot (design-notes D33).
+     - ota bench: chord 1.008, 0.992, 1.015; Gm per Itune within 0.9, 2.9
+       and 0.7% over 5 nA to 1 uA at tt, ss_cold, ff_hot (CI, commit
+       91359d7); thd_20k 0.075% at tt.
    * - R16
      - Q1's Vce is 267 to 291 mV (row 300).
      - medium
@@ -140,8 +143,11 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - high
      - Clock of 72 periods, no B-source in the bench, no time limit on a
        run, trials from a source-driven RST reading f once settled.
-     - Accepted timepoints of every run, printed by CI: osc20k final
-       34,581 accepted timepoints at tt after one trim trial of 12,017 (CI).
+     - Accepted timepoints of every run, printed by CI: osc20k bench
+       46,616 accepted timepoints at tt (CI, commit 91359d7). The stop at
+       Q1 remains (design-notes D32, D35): at ss_cold and ff_hot the
+       20 kHz final run is rerun with a 100 ns step, and the sign-off
+       counts it as giving no value (listed).
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

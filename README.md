@@ -42,25 +42,31 @@ READY 32768 clocks later.
 
 Figures from the schematic (transistors, estimated wire loads; the
 detector is not drawn yet), from `signoff run signoff/quadsine.toml` in
-CI unless a row names another run. The full table with every corner is
+the clean-clone run of .ci/run at commit 91359d7 unless a row names
+another run. The full table with every corner is
 written into build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | not measured (ngspice stops, design notes D27) | 203.6 |
-| amplitude at 200 kHz, mVpp | 184 to 216 | 200.0 | 194.3 | 203.4 |
-| THD at 20 kHz, % | at most 1.5 | 0.072 | not measured | 0.186 |
-| quadrature error at 20 kHz, deg | at most 3 | 0.012 | not measured | 0.76 |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | not measured | 0.41 |
-| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.7 / 4.5 | not measured / 2.9 | 1.2 / 3.8 |
-| supply current at 200 kHz, uA | at most 100 (tt) | 81.5 | | |
-| power-down current, nA | at most 200 | 4.90, 4.60 | not measured (design notes D31) | 194.0, 193.7 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -42.4 | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.0011 | 0.00056 | 0.65 |
-| f at VTUNE 1.0 V, kHz | at least 200 | 349 | 257 | 465 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | 195.9 (rerun, not counted) | 203.6 (rerun, not counted) |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 200.0 | 194.1 | 203.4 |
+| THD at 20 kHz, % | at most 1.5 | 0.075 | 0.154 (rerun) | 0.197 (rerun) |
+| quadrature error at 20 kHz, deg | at most 3 | 0.012 | 0.0002 (rerun) | 0.76 (rerun) |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | 0.44 (rerun) | 0.42 (rerun) |
+| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.9 / 4.4 | 0.8 (rerun) / 3.2 | 1.5 (rerun) / 4.0 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 82.0 | | |
+| power-down current, nA | at most 200 | 4.81, 4.56 | 0.57, 0.34 | 189.9, 189.8 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -43.0 | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.00037 | 0.00025 | 0.50 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 349 | 258 | 461 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 185.3 to 216.4 in samples 2 to 8 (sample 7 over, 216.4); sample 1 not measured (design notes D27) | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 184.3 to 215.9 | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 180.2 to 216.0 (sample 4 under) | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 179.9 to 216.04 (samples 4 and 3 outside) | | |
+
+"rerun": the first final run at that corner stopped with 'timestep too
+small' at the converter's HBT and the bench's rerun with a 100 ns largest
+step finished. The sign-off counts such a run as giving no value, so the
+rows stay listed (doc/design-notes.md, D32 and D35).
 
 The whole circuit from EN at tt, 20 kHz (doc/wake_tt.png, from
 `signoff sim signoff/quadsine.toml osc20k --corner tt` with the bench's
@@ -69,9 +75,7 @@ step at 32 periods):
 ![wake-up at tt](doc/wake_tt.png)
 
 Every row not met and every part not built yet is listed in
-signoff/pending with its reason and best figure. The osc20k final run at
-ss_cold and mismatch sample 1's trial stop with 'timestep too small' at
-the converter's HBT (doc/design-notes.md, D27).
+signoff/pending with its reason and best figure.
 
 ## Two commands
 
@@ -107,11 +111,14 @@ Things the benches do that a reader must know:
   without d_cosim (benches/seq_trial.sp), with the same transistors as
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
+- A transient that stops with 'timestep too small' is run again with a
+  largest step of 100 ns, then 40 ns; the bench prints each stop, and the
+  sign-off takes such a run as giving no value.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the last clean-clone run
-  of .ci/run on 8 cores the whole run took 59 minutes, the sign-off's
-  spec check 57; an osc20k bench at tt took 46,598 accepted timepoints
-  (trial 12,017, final 34,581).
+  of .ci/run on 8 cores (commit 91359d7) the whole run took 59 minutes,
+  the sign-off's spec check 57.5; an osc20k bench at tt took 46,616
+  accepted timepoints.
 
 ## Layout of the repository
 

@@ -323,3 +323,12 @@ prints each stop and counts the stopped run's timepoints in the bench's
 cost. A run that stops at every step, or fails any other way, still fails
 the bench. Reruns cost timepoints only where a stop occurred. A tmax of
 0.1 us in every run would have cost about 60% more at 20 kHz (D32).
+
+D36. With the OTA of D33, mismatch sample 4 reads 180.2 mVpp at 20 kHz
+and 179.9 mVpp at 200 kHz, on both I and Q. It read 2.3% of error before
+(D29). Sample 3 reads 216.04 mVpp at 200 kHz (clean-clone run of .ci/run,
+commit 91359d7). The other samples read 192.7 to 204.9 mVpp. Both outputs
+move together, so the shift is common to I and Q, not an I-to-Q Gm
+mismatch. Open: the OTA's new devices (cascode replica,
+dummies, 18u degeneration halves) have not been run alone under mismatch,
+and the PI's own offset (D29) still dominates the spread.
