@@ -36,7 +36,8 @@ xqk4 gc vn qk3 vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 
 * leakage dummies: at ff_hot the junctions on each pair's sources leak
 * ~2.8 nA against 15 nA of tails at 5 nA. A dummy with its well on the
-* tail's cascode node takes the same current back out into the output.
+* tail's cascode node takes the same current back out into the output;
+* 154u and 22.4u give half the junction edge on the 280u and 14u sides.
 xlap outn outn outn rap sg13_lv_pmos w=154u l=0.13u ng=55 as=29.68p ad=29.68p ps=178u pd=178u
 xlan outp outp outp ran sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u
 xlbp outn outn outn rbp sg13_lv_pmos w=22.4u l=0.13u ng=8 as=5.096p ad=4.256p ps=31.64u pd=25.44u

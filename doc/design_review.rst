@@ -107,7 +107,10 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        and is caught by pi_null.
      - pi bench: null at -0.35, -0.33, -0.32% of VREF at the Itune of 2,
        20 and 200 kHz (tt, before the VCM change), -0.60 to -0.62% after
-       it; amp_20k and amp_200k at every corner: 200.0 and 199.6 mVpp at tt (200 and 20 kHz), 203.4 and 203.6 at ff_hot, 194.3 at ss_cold (200 kHz); 20 kHz at ss_cold not measured (CI).
+       it; amp_200k 200.0, 194.1, 203.4 mVpp and amp_20k 199.6 mVpp at
+       tt (CI, commit 91359d7); amp_20k at ss_cold and ff_hot 195.9 and
+       203.6 mVpp from the bench's reruns, which the sign-off does not
+       count (listed, design-notes D35).
    * - R13
      - The PI's input pairs stood at 80 mV, 0.29x of their gm; tail
        mismatch moved the null 12x more.
