@@ -24,7 +24,13 @@ VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
                "ff_hot": {20e3: 0.527, 200e3: 0.864}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
-TRIAL_SETTLED = 24        # periods from release to the end of a trial
+# periods from release to the end of a trial, and to the VREF step of the
+# final run: the amplitude settles to 5% within 8 periods at 20 kHz and
+# about 16 at 200 kHz (design notes D28, D38)
+TRIAL_SETTLED = {20e3: 16, 200e3: 24}
+STEP_AFTER = {20e3: 32, 200e3: 40}
+# largest step: a 100th of the period, at most 0.1 us (design notes D37)
+TMAX_CAP = 0.1e-6
 TRIAL_READ = 6            # periods at its end that give f
 SPUR_PERIODS = 50         # periods from release to the end of the ripple run
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
@@ -161,14 +167,15 @@ def release_frequency(folder, t0, t1):
 
 def times(f_target):
     """EN, release, VREF step, stop and the largest step for a target frequency.
-    The settled figures take the 20 cycles before the step, which comes 40
-    periods after release; 15 periods after the step show its overshoot."""
+    The settled figures take the 20 cycles before the step, which comes
+    STEP_AFTER periods after release; 15 periods after the step show its
+    overshoot."""
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + 40 * period
+    t_step = t_rel + STEP_AFTER[f_target] * period
     t_stop = t_step + 15 * period
-    return t_en, t_rel, t_step, t_stop, min(period / 100, 0.5e-6)
+    return t_en, t_rel, t_step, t_stop, min(period / 100, TMAX_CAP)
 
 
 def osc(args):
@@ -184,7 +191,7 @@ def osc(args):
 
     # trials: f over their last periods, once the amplitude has settled;
     # a second trial only when the first lands far from the target
-    t_trial = t_rel + TRIAL_SETTLED * period
+    t_trial = t_rel + TRIAL_SETTLED[args.f] * period
     for trial in range(1, 3):
         folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
                                                               "n_clk": 1, "t_release": t_en + RST_TRIAL,
@@ -225,7 +232,7 @@ def tune(args):
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     t_en, t_rel = 10e-6, 10e-6 + RST_LEN
     found = {}
-    for name, vtune, window, tmax in (("lo", 0.1, 0.2e-3, 0.5e-6), ("hi", 1.0, 20e-6, 0.05e-6)):
+    for name, vtune, window, tmax in (("lo", 0.1, 0.2e-3, TMAX_CAP), ("hi", 1.0, 20e-6, 0.05e-6)):
         t_stop = t_rel + window
         folder, _ = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
                                                    "tmax": tmax})
@@ -250,7 +257,7 @@ def powerup(args):
     for name, ramp in (("ramp10u", 10e-6), ("ramp1m", 1e-3)):
         t_stop = ramp + 150e-6
         folder, _ = run(run_dir, name, {"vtune": VTUNE_GUESS["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
-                                         "en_tied": 1, "tmax": 0.5e-6, "t_en": 0, "n_clk": int(ramp / 1e-6) + 90})
+                                         "en_tied": 1, "tmax": TMAX_CAP, "t_en": 0, "n_clk": int(ramp / 1e-6) + 90})
         t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
         ready_hi = aux["ready"] > aux["vdd"] / 2
         early |= int(ready_hi.any())
@@ -283,7 +290,7 @@ def rst_width(t, rst, en_int, vdd):
 def main():
     parser = argparse.ArgumentParser(description="whole-circuit command benches of quadsine")
     parser.add_argument("mode", choices=["osc", "tune", "powerup"])
-    parser.add_argument("--f", type=float, default=20e3, help="target frequency, Hz (osc)")
+    parser.add_argument("--f", type=float, default=20e3, choices=sorted(STEP_AFTER), help="target frequency, Hz (osc)")
     parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
     args = parser.parse_args()
     return {"osc": osc, "tune": tune, "powerup": powerup}[args.mode](args)

@@ -111,9 +111,14 @@ Things the benches do that a reader must know:
   without d_cosim (benches/seq_trial.sp), with the same transistors as
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
-- A transient that stops with 'timestep too small' is run again with a
-  largest step of 100 ns, then 40 ns; the bench prints each stop, and the
-  sign-off takes such a run as giving no value.
+- The largest step is a 100th of the period and at most 0.1 us: with
+  0.5 us, ngspice stopped with 'timestep too small' in 11 of 16 scratch
+  runs of the first 100 us (doc/design-notes.md, D37). A transient that
+  still stops is run again with a largest step of 40 ns; the bench prints
+  each stop, and the sign-off takes such a run as giving no value.
+- Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
+  f over their last 6; the final run steps VREF 32 periods after release
+  at 20 kHz (40 at 200 kHz).
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the last clean-clone run
   of .ci/run on 8 cores (commit 91359d7) the whole run took 59 minutes,

@@ -332,3 +332,28 @@ move together, so the shift is common to I and Q, not an I-to-Q Gm
 mismatch. Open: the OTA's new devices (cascode replica,
 dummies, 18u degeneration halves) have not been run alone under mismatch,
 and the PI's own offset (D29) still dominates the spread.
+
+D37. The stop at Q1 (D32) was studied on 16 scratch decks: the osc20k
+final run at ss_cold and at ff_hot, to 100 us, at four clock phases (0,
+70, 190 and 310 ns) and two EN times (0 and 130 ns late). With the
+largest step at 0.5 us, 11 of 16 stopped: at ss_cold on a clock edge 2.5
+to 17 us after EN, at ff_hot 61 ns after EN. These did not remove it:
+- looser tolerances (abstol up to 1e-10, reltol 1e-3, itl4 100), bypass 0;
+- Q1's model changed in a scratch copy (no quasi-saturation, no
+  avalanche, no parasitic transistor, no capacitances), a 1 kohm base
+  resistor;
+- both HBTs replaced by Gummel-Poon models: the stops stayed, and ngspice
+  then named the other bipolar device, so the named HBT is not the cause:
+  ngspice names the last device that failed its own convergence test,
+  and the PSP and r3_cmc devices (OSDI) do not run one;
+- plain resistors for every rsil;
+- a 0.1 us bound on the step from a decaying sine on a spare capacitor (5
+  of 16 stopped), a 0.25 us grid of breakpoints (3 of 16).
+A tmax of 0.1 us let all 16 finish, and so did a 0.1 us grid of
+breakpoints. A step bound held only for the first 100 us (an OSDI bench
+element with $bound_step) let all 16 finish too, but the osc20k final run
+at ss_cold then stopped at 2.26 ms, in the oscillation (signoff sim
+osc20k --corner ss_cold, scratch tree). So the benches take the largest
+step as a 100th of the period and at most 0.1 us, for the whole run; the
+cause inside ngspice was not found, and the rerun of D35 (now at 40 ns
+only) stays as a guard, which the sign-off counts as no value.
