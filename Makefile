@@ -17,7 +17,7 @@ gates:
 
 main: setup all
 	signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
-	python3 doc/plot_wake.py build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final doc/wake_tt.png
+	python3 doc/plot_wake.py build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final doc/wake_tt.png "osc20k final run, tt, schematic (signoff sim signoff/quadsine.toml osc20k --corner tt)"
 
 test: setup all
 	python3 -m pytest -q tests

@@ -24,11 +24,11 @@ VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
                "ff_hot": {20e3: 0.527, 200e3: 0.864}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
-# periods from release to the end of a trial, and to the VREF step of the
-# final run: the amplitude settles to 5% within 8 periods at 20 kHz and
-# about 16 at 200 kHz (design notes D28, D38)
+# periods from release to the end of a trial (design notes D28, D38)
 TRIAL_SETTLED = {20e3: 16, 200e3: 24}
-STEP_AFTER = {20e3: 32, 200e3: 40}
+# periods from release to the final run's VREF step: its 20-cycle settled
+# window must start after the slowest mismatch sample has settled (D38)
+STEP_AFTER = {20e3: 40, 200e3: 40}
 # largest step: a 100th of the period, at most 0.1 us (design notes D37)
 TMAX_CAP = 0.1e-6
 TRIAL_READ = 6            # periods at its end that give f

@@ -359,16 +359,18 @@ cause inside ngspice was not found, and the rerun of D35 (now at 40 ns
 only) stays as a guard, which the sign-off counts as no value.
 
 D38. The 0.1 us cap (D37) raised the cost of a period at 20 kHz from
-about 465 to 850 accepted timepoints, so the 20 kHz runs were shortened
-where they had margin. At 20 kHz the amplitude is within 5% 0.26, 0.44
-and 0.42 ms after EN at tt, ss_cold and ff_hot, at most 7.1 periods after
-release. Trials now end 16 periods after release (were 24) and read f
-over their last 6, and the final run steps VREF 32 periods after release
-(was 40), so its 20-cycle settled window starts about 11 periods after
-release. 200 kHz keeps 24 and 40 (D28). Figures (signoff sim osc20k, each
-corner, scratch tree): tt 200.2 mVpp, THD 0.078%, 0.017 deg, 0.26 ms,
-overshoot 3.0%, bench 63,088 accepted timepoints (trim 14,696, final
-48,392); ss_cold 195.9 mVpp, 0.153%, 0.002 deg, 0.44 ms, 0.85%, 60,716;
-ff_hot 202.9 mVpp, 0.194%, 0.75 deg, 0.42 ms, 1.35%, 63,494. Mismatch
-samples 1 and 2 read 194.0 and 193.2 mVpp at the worst output, 50,042 and
-51,601 timepoints. None of these runs stopped.
+about 465 to 850 accepted timepoints. Trials at 20 kHz now end 16
+periods after release (were 24) and read f over their last 6; 200 kHz
+keeps 24 (D28). A final run with its VREF step 32 periods after release
+was tried at 20 kHz and missed: in the clean-clone run of .ci/run at
+commit 957ae8a, mismatch samples 4 and 5 settled in 0.60 and 0.64 ms,
+after the start of their 20-cycle settled window, so their settled
+figures were void. The step stays 40 periods after release at both
+frequencies. Figures with the 32-period step at the corners (signoff sim
+osc20k, each corner, scratch tree): tt 200.2 mVpp, THD 0.078%, 0.017 deg,
+0.26 ms, overshoot 3.0%, bench 63,088 accepted timepoints (trim 14,696,
+final 48,392); ss_cold 195.9 mVpp, 0.153%, 0.002 deg, 0.44 ms, 0.85%,
+60,716; ff_hot 202.9 mVpp, 0.194%, 0.75 deg, 0.42 ms, 1.35%, 63,494.
+In that CI run, mismatch sample 5's trim trial stopped with 'timestep too
+small' at 0.657 ms with the 0.1 us cap, so the cap makes the stop rarer
+but does not remove it (D37).
