@@ -117,8 +117,7 @@ Things the benches do that a reader must know:
   still stops is run again with a largest step of 40 ns; the bench prints
   each stop, and the sign-off takes such a run as giving no value.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
-  f over their last 6; the final run steps VREF 32 periods after release
-  at 20 kHz (40 at 200 kHz).
+  f over their last 6; the final run steps VREF 40 periods after release.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the last clean-clone run
   of .ci/run on 8 cores (commit 91359d7) the whole run took 59 minutes,
