@@ -107,10 +107,8 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        and is caught by pi_null.
      - pi bench: null at -0.35, -0.33, -0.32% of VREF at the Itune of 2,
        20 and 200 kHz (tt, before the VCM change), -0.60 to -0.62% after
-       it; amp_200k 200.0, 194.1, 203.4 mVpp and amp_20k 199.6 mVpp at
-       tt (CI, commit 91359d7); amp_20k at ss_cold and ff_hot 195.9 and
-       203.6 mVpp from the bench's reruns, which the sign-off does not
-       count (listed, design-notes D35).
+       it; amp_20k 199.5, 195.9, 203.6 mVpp and amp_200k 199.9, 194.1,
+       203.4 mVpp at tt, ss_cold, ff_hot (CI, commit 8870210).
    * - R13
      - The PI's input pairs stood at 80 mV, 0.29x of their gm; tail
        mismatch moved the null 12x more.
@@ -146,11 +144,12 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - high
      - Clock of 72 periods, no B-source in the bench, no time limit on a
        run, trials from a source-driven RST reading f once settled.
-     - Accepted timepoints of every run, printed by CI: osc20k bench
-       46,616 accepted timepoints at tt (CI, commit 91359d7). The stop at
-       Q1 remains (design-notes D32, D35): at ss_cold and ff_hot the
-       20 kHz final run is rerun with a 100 ns step, and the sign-off
-       counts it as giving no value (listed).
+     - Accepted timepoints of every run, printed by CI. With the largest
+       step at 0.1 us (design-notes D37) every corner's run finished in
+       the CI run of commit 8870210; mismatch sample 5's 20 kHz trim
+       trial still stopped with 'timestep too small', so its figures are
+       void and thd_20k_mc, quad_20k_mc and settle_20k_mc are listed. The
+       cause inside ngspice was not found.
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

@@ -42,35 +42,36 @@ READY 32768 clocks later.
 
 Figures from the schematic (transistors, estimated wire loads; the
 detector is not drawn yet), from `signoff run signoff/quadsine.toml` in
-the clean-clone run of .ci/run at commit 91359d7 unless a row names
+the clean-clone run of .ci/run at commit 8870210 unless a row names
 another run. The full table with every corner is
 written into build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 199.6 | 195.9 (rerun, not counted) | 203.6 (rerun, not counted) |
-| amplitude at 200 kHz, mVpp | 184 to 216 | 200.0 | 194.1 | 203.4 |
-| THD at 20 kHz, % | at most 1.5 | 0.075 | 0.154 (rerun) | 0.197 (rerun) |
-| quadrature error at 20 kHz, deg | at most 3 | 0.012 | 0.0002 (rerun) | 0.76 (rerun) |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | 0.44 (rerun) | 0.42 (rerun) |
-| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.9 / 4.4 | 0.8 (rerun) / 3.2 | 1.5 (rerun) / 4.0 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 199.5 | 195.9 | 203.6 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 199.9 | 194.1 | 203.4 |
+| THD at 20 kHz, % | at most 1.5 | 0.076 | 0.153 | 0.198 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.011 | 0.0002 | 0.76 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | 0.44 | 0.42 |
+| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.9 / 4.4 | 0.8 / 3.2 | 1.5 / 4.0 |
 | supply current at 200 kHz, uA | at most 100 (tt) | 82.0 | | |
 | power-down current, nA | at most 200 | 4.81, 4.56 | 0.57, 0.34 | 189.9, 189.8 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -43.0 | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.00037 | 0.00025 | 0.50 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -41.9 | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.00033 | 0.00021 | 0.50 |
 | f at VTUNE 1.0 V, kHz | at least 200 | 349 | 258 | 461 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 180.2 to 216.0 (sample 4 under) | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 180.2 to 216.0 (sample 4 under; sample 5 void) | | |
+| THD / quadrature / settling at 20 kHz, 8 mismatch samples | 1.5% / 3 deg / 2 ms | at most 1.48% / 0.35 deg / 0.62 ms (sample 5 void) | | |
 | amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 179.9 to 216.04 (samples 4 and 3 outside) | | |
 
-"rerun": the first final run at that corner stopped with 'timestep too
-small' at the converter's HBT and the bench's rerun with a 100 ns largest
-step finished. The sign-off counts such a run as giving no value, so the
-rows stay listed (doc/design-notes.md, D32 and D35).
+"void": mismatch sample 5's trim trial stopped with 'timestep too small'
+(doc/design-notes.md, D37); its rerun and its final run finished
+(202.1 and 200.7 mVpp, THD 1.23%, 0.11 deg, 0.66 ms), but the sign-off
+voids a run whose output reports a stop, so those rows stay listed.
 
-The whole circuit from EN at tt, 20 kHz (doc/wake_tt.png, from
-`signoff sim signoff/quadsine.toml osc20k --corner tt` with the bench's
-step at 32 periods):
+The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
+periods after release (doc/wake_tt.png, from the osc20k final run at tt
+of the CI run of commit 8870210; `make main` remakes it):
 
 ![wake-up at tt](doc/wake_tt.png)
 
@@ -119,10 +120,10 @@ Things the benches do that a reader must know:
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
   f over their last 6; the final run steps VREF 40 periods after release.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
-  each bench's time (scripts/bench_times.py). In the last clean-clone run
-  of .ci/run on 8 cores (commit 91359d7) the whole run took 59 minutes,
-  the sign-off's spec check 57.5; an osc20k bench at tt took 46,616
-  accepted timepoints.
+  each bench's time (scripts/bench_times.py). In the clean-clone run of
+  .ci/run on 8 cores at commit 8870210 the whole run took 45 minutes
+  (the sign-off's spec check 2,676 s); an osc20k bench at tt took 69,724
+  accepted timepoints, the ripple bench 82,742.
 
 ## Layout of the repository
 

@@ -24,21 +24,21 @@ inputs through the benches' source impedances (benches/quadsine_tb.sp).
 ## Parameters
 
 Schematic figures from `signoff run signoff/quadsine.toml` (clean-clone run of
-.ci/run, commit 91359d7), worst of
+.ci/run, commit 8870210), worst of
 the three corners where a row holds at every corner; a row that is not met
 at a corner says so. The sign-off's table with every corner is
 build/signoff/quadsine/spec/table.md.
 
 | parameter | limit | figure | corners |
 |---|---|---|---|
-| differential amplitude, 20 kHz | 184 to 216 mVpp | 199.6 (tt); 195.9 (ss_cold) and 203.6 (ff_hot) from reruns | reruns not counted by the sign-off (design notes D35) |
-| differential amplitude, 200 kHz | 184 to 216 mVpp | 200.0 (tt), 194.1 (ss_cold), 203.4 (ff_hot) | all |
-| THD, 20 kHz | at most 1.5% | 0.075 (tt); 0.154 (ss_cold) and 0.197 (ff_hot) from reruns | all |
-| quadrature error, 20 kHz | at most 3 deg | 0.012 (tt); 0.0002 (ss_cold) and 0.76 (ff_hot) from reruns | all |
-| EN to within 5% of the final amplitude, 20 kHz | at most 2 ms | 0.26 (tt); 0.44 (ss_cold) and 0.42 (ff_hot) from reruns | all |
+| differential amplitude, 20 kHz | 184 to 216 mVpp | 199.5 (tt), 195.9 (ss_cold), 203.6 (ff_hot) | all |
+| differential amplitude, 200 kHz | 184 to 216 mVpp | 199.9 (tt), 194.1 (ss_cold), 203.4 (ff_hot) | all |
+| THD, 20 kHz | at most 1.5% | 0.076 (tt), 0.153 (ss_cold), 0.198 (ff_hot) | all |
+| quadrature error, 20 kHz | at most 3 deg | 0.011 (tt), 0.0002 (ss_cold), 0.76 (ff_hot) | all |
+| EN to within 5% of the final amplitude, 20 kHz | at most 2 ms | 0.26 (tt), 0.44 (ss_cold), 0.42 (ff_hot) | all |
 | supply current, 200 kHz | at most 100 uA | 82.0 | tt |
 | power-down current | at most 200 nA | 4.81, 4.56 (tt), 0.57, 0.34 (ss_cold), 189.9, 189.8 (ff_hot) | all, after a 5 us and a 1 ms ramp |
-| spur, 50 mVpp of 1 MHz on VDD | at most -40 dBc | -43.0 | tt |
+| spur, 50 mVpp of 1 MHz on VDD | at most -40 dBc | -41.9 | tt |
 | integrator Gm per Itune | | 15.2 uS/uA at tt; within 0.9, 2.9 and 0.7% from 5 nA to 1 uA at tt, ss_cold, ff_hot | ota bench |
 | PI null against VREF | project row, within 2% | -0.62 / -1.95 / +0.45% | pi bench, tt / ss_cold / ff_hot |
 | detector held-Vpp error, 200 kHz alone | at most 2% | 0.33 / 0.01 / 1.27% | det bench, tt / ss_cold / ff_hot |
