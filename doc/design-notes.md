@@ -337,18 +337,21 @@ D37. The stop at Q1 (D32) was studied on 16 scratch decks: the osc20k
 final run at ss_cold and at ff_hot, to 100 us, at four clock phases (0,
 70, 190 and 310 ns) and two EN times (0 and 130 ns late). With the
 largest step at 0.5 us, 11 of 16 stopped: at ss_cold on a clock edge 2.5
-to 17 us after EN, at ff_hot 61 ns after EN. These did not remove it:
-- looser tolerances (abstol up to 1e-10, reltol 1e-3, itl4 100), bypass 0;
-- Q1's model changed in a scratch copy (no quasi-saturation, no
-  avalanche, no parasitic transistor, no capacitances), a 1 kohm base
-  resistor;
-- both HBTs replaced by Gummel-Poon models: the stops stayed, and ngspice
-  then named the other bipolar device, so the named HBT is not the cause:
-  ngspice names the last device that failed its own convergence test,
-  and the PSP and r3_cmc devices (OSDI) do not run one;
-- plain resistors for every rsil;
-- a 0.1 us bound on the step from a decaying sine on a spare capacitor (5
-  of 16 stopped), a 0.25 us grid of breakpoints (3 of 16).
+to 17 us after EN, at ff_hot 61 ns after EN. On all 16 decks, these did
+not remove it: bypass 0, minbreak 5 ps, a 1 kohm base resistor on Q1 (7
+of 16), both HBTs as Gummel-Poon models (7 of 16; ngspice then named the
+other bipolar device), a 0.1 us bound on the step from a decaying sine on
+a spare capacitor (5 of 16), a 0.25 us grid of breakpoints (3 of 16). On
+single decks (the failing ss_cold deck, and a copy without d_cosim and
+with trtol 1000 that stops at 1.8 us): abstol up to 1e-10 (1e-11 let
+the ss_cold deck pass, not the other), reltol 1e-3,
+itl4 100, Q1's model without quasi-saturation, avalanche, parasitic
+transistor or capacitances, plain resistors for every rsil, plain
+capacitors for every cap_cmim. With no bipolar device left, ngspice named
+the node vdd. So the named HBT is not the cause: ngspice names the last
+device that failed its own convergence test, and in ngspice's OSDI code
+(as read in its public source, not the installed build) the PSP and
+r3_cmc devices run none.
 A tmax of 0.1 us let all 16 finish, and so did a 0.1 us grid of
 breakpoints. A step bound held only for the first 100 us (an OSDI bench
 element with $bound_step) let all 16 finish too, but the osc20k final run
