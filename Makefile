@@ -1,10 +1,11 @@
 # quadsine: build everything from source, run the main job, run the tests.
 #   make main   set-up, build, the whole circuit at 20 kHz, typical corner
 #   make test   set-up, build, the measurements' and the sequencer's tests
-#   make all    build: the sequencer for d_cosim and its gate netlist
-.PHONY: all setup rtl gates main test clean
+#   make all    build: the sequencer for d_cosim, its gate netlist, the pd bench's probed levels
+#   make plots  the datasheet's plots in doc/, from the osc20k run that make main leaves
+.PHONY: all setup rtl gates probe main plots test clean
 
-all: rtl gates
+all: rtl gates probe
 
 setup:
 	./scripts/setup.sh
@@ -15,9 +16,22 @@ rtl:
 gates:
 	$(MAKE) -s -C rtl gates
 
+# taco and quadsine with a 0 V source in each block's supply, for the pd bench
+probe: build/bench/quadsine_idd.sp
+
+build/bench/quadsine_idd.sp: benches/supply_probe.py circuits/taco.sp circuits/quadsine.sp circuits/*.sp
+	python3 benches/supply_probe.py $@ circuits/taco.sp circuits/quadsine.sp
+
+WAKE_RUN := build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final
+WAKE_TITLE := "osc20k final run, tt, schematic (signoff sim signoff/quadsine.toml osc20k --corner tt)"
+
 main: setup all
 	signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
-	python3 doc/plot_wake.py build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final doc/wake_tt.png "osc20k final run, tt, schematic (signoff sim signoff/quadsine.toml osc20k --corner tt)"
+	mkdir -p build/plots
+	python3 doc/plot_wake.py $(WAKE_RUN) build/plots/wake_tt.png $(WAKE_TITLE)
+
+plots:
+	python3 doc/plot_wake.py $(WAKE_RUN) doc/wake_tt.png $(WAKE_TITLE)
 
 test: setup all
 	python3 -m pytest -q tests

@@ -1,8 +1,8 @@
 quadsine det: the detector alone, 200 mVpp at 200 kHz, held Vpp against the input's
-.param f0=200k amp=0.1 vcm=0.35 refd=0.1 gnode=12.6u
+.param f0=200k amp=0.1 vcm=0.35 refd=0.1 gnode=12.6u rip=0 frip=1meg
 
-* supply, enables, reset for the first 10 us
-vdd vdd 0 {vdd}
+* supply with the second run's ripple in series, enables, reset for the first 10 us
+vdd vdd 0 sin({vdd} {rip} {frip})
 vss vss 0 0
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_src en 1k
@@ -36,10 +36,10 @@ r2p v2p vcmn {rout}
 r2n v2n vcmn {rout}
 .ic v(v1p)={vcm + amp / 2} v(v1n)={vcm - amp / 2} v(v2p)={vcm} v(v2n)={vcm}
 
-* reference from the V-I stage: refh - refl = VREF/2, refl at the common mode
-vrl refl_src 0 {vcm}
+* reference from the V-I stage: refh - refl = VREF/2, VREF/4 either side of the common mode
+vrl refl_src 0 {vcm - refd / 2}
 rrl refl_src refl 2k
-vrh refh_src 0 {vcm + refd}
+vrh refh_src 0 {vcm + refd / 2}
 rrh refh_src refh 16k
 
 xdet vdd vss en enb rst ibias v1p v1n v2p v2n refh refl hmaxp hmaxn hminp hminn hrefh hrefl cmp detector
@@ -75,6 +75,38 @@ echo "vpp_in_mv = $&vpp_in_mv"
 echo "vpp_held_mv = $&vpp_held_mv"
 echo "vpp_err_pct = $&vpp_err_pct"
 echo "hrefl_v = $&hrefl_avg"
+rusage all
+destroy all
+
+* 50 mVpp of 1 MHz on vdd. f0 is 1 MHz / 5.125, so the phase at which the
+* maxima sample the ripple steps by 1/8 cycle and 8 cycles show every phase.
+* The held Vpp is read once a half cycle, late in each phase.
+alterparam rip=25m
+alterparam f0=195.1219512k
+reset
+tran 5n 83u 0 5n
+let v1 = v(v1p) - v(v1n)
+meas tran v1max_r max v1 from=35u to=83u
+meas tran v1min_r min v1 from=35u to=83u
+let vh = 100 * (v(refh) - v(refl)) * ((v(hmaxp) - v(hminp)) + (v(hminn) - v(hmaxn))) / (v(hrefh) - v(hrefl)) / (v1max_r - v1min_r)
+linearize vh
+let tper = 1 / 195.1219512e3
+let k = 0
+let hi = -1e3
+let lo = 1e3
+while k < 16
+  let idx = floor((7 * tper + (k + 0.9) * tper / 2) / 5e-9 + 0.5)
+  let x = vh[idx]
+  if x > hi
+    let hi = x
+  end
+  if x < lo
+    let lo = x
+  end
+  let k = k + 1
+end
+let ripple_err_pct = hi - lo
+echo "ripple_err_pct = $&ripple_err_pct"
 rusage all
 .endc
 .end

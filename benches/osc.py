@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-circuit command benches of quadsine: osc20k, osc200k, ripple, tune and powerup."""
 import argparse
 import math
 import os
@@ -28,15 +27,17 @@ RST_TRIAL = 66e-6         # RST's length in the trials
 TRIAL_SETTLED = {20e3: 16, 200e3: 24}
 # periods from release to the final run's VREF step: its 20-cycle settled
 # window must start after the slowest mismatch sample has settled (D38)
-STEP_AFTER = {20e3: 40, 200e3: 40}
+STEP_AFTER = 40
 # largest step: a 100th of the period, at most 0.1 us (design notes D37)
 TMAX_CAP = 0.1e-6
 TRIAL_READ = 6            # periods at its end that give f
 SPUR_PERIODS = 50         # periods from release to the end of the ripple run
+BEAT_ALIAS = 50           # 1 MHz over 20 kHz: the harmonic of f0 next to the ripple
+CROSSOVER = 1 / 17.5      # the amplitude loop's crossover over f0 (doc/blocks.md, pi)
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
-# largest steps of the reruns of a transient that stopped on 'Timestep too
-# small' at expvi's Q1 (design notes D32, D35)
-RETRY_TMAX = (0.1e-6, 0.04e-6)
+# largest step of the rerun of a transient that stopped on 'Timestep too
+# small' at expvi's Q1 (design notes D32, D35, D37)
+RETRY_TMAX = (0.04e-6,)
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -173,7 +174,7 @@ def times(f_target):
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + STEP_AFTER[f_target] * period
+    t_step = t_rel + STEP_AFTER * period
     t_stop = t_step + 15 * period
     return t_en, t_rel, t_step, t_stop, min(period / 100, TMAX_CAP)
 
@@ -204,7 +205,7 @@ def osc(args):
             break
     print(f"vtune_v = {vtune:.6g}")
 
-    # the ripple run and a mismatch sample have no step: no row of theirs
+    # the ripple runs and a mismatch sample have no step: no row of theirs
     # reads the overshoot; the spur needs 41 settled periods
     if args.ripple:
         t_spur = t_rel + SPUR_PERIODS * period
@@ -216,16 +217,41 @@ def osc(args):
     else:
         final = {"t_step": t_step, "t_stop": t_stop}
         window = ["--t-step", str(t_step), "--t-end", str(t_stop)]
-    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
-    print(f"# timepoints: trim {spent}, final {count}, bench {spent + count}")
-    cmd = [sys.executable, "-m", "measure.osc", str(folder / "run.txt"), "--cols", ",".join(COLS),
+    cmd = [sys.executable, "-m", "measure.osc", "--cols", ",".join(COLS),
            "--vref-mv", str(vref * 1e3), "--t-en", str(t_en), *window, "--f0", str(args.f)]
     if args.ripple:
         cmd += ["--spur"]
-    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
+    spent += count
+    status, figures = measure_run(cmd, folder)
+
+    # the aliased beat of the ripple at 1 MHz falls wherever the trim left
+    # f0; a second run puts it at the amplitude loop's crossover
+    if args.ripple and not math.isfinite(figures.get("f_khz", math.nan)):
+        print("# no f from the 1 MHz ripple run: the crossover run is not made", file=sys.stderr)
+        return 1
+    if args.ripple:
+        f_beat = CROSSOVER * figures["f_khz"] * 1e3
+        f_ripple = BEAT_ALIAS * figures["f_khz"] * 1e3 + f_beat
+        print(f"# ripple at {f_ripple / 1e3:.4f} kHz: beat at {f_beat:.1f} Hz, the loop's crossover")
+        folder, count = run(run_dir, "crossover", base | {"vtune": vtune, "f_ripple": f_ripple} | final)
+        spent += count
+        status |= measure_run(cmd, folder)[0]
+    print(f"# timepoints: bench {spent}")
+    return status
+
+
+def measure_run(cmd, folder):
+    """Runs measure.osc on a run's record and passes its lines through;
+    returns its exit status and its first value of each figure."""
+    done = subprocess.run(cmd[:3] + [str(folder / "run.txt")] + cmd[3:], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)
-    return done.returncode
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, float(value))
+    return done.returncode, figures
 
 
 def tune(args):
@@ -290,7 +316,7 @@ def rst_width(t, rst, en_int, vdd):
 def main():
     parser = argparse.ArgumentParser(description="whole-circuit command benches of quadsine")
     parser.add_argument("mode", choices=["osc", "tune", "powerup"])
-    parser.add_argument("--f", type=float, default=20e3, choices=sorted(STEP_AFTER), help="target frequency, Hz (osc)")
+    parser.add_argument("--f", type=float, default=20e3, choices=sorted(TRIAL_SETTLED), help="target frequency, Hz (osc)")
     parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
     args = parser.parse_args()
     return {"osc": osc, "tune": tune, "powerup": powerup}[args.mode](args)

@@ -1,6 +1,6 @@
 quadsine pd: supply current with EN low, after a fast and a slow supply ramp
-.include ../circuits/taco.sp
-.include ../circuits/quadsine.sp
+* taco and quadsine with a 0 V source in each block's supply (make all)
+.include ../build/bench/quadsine_idd.sp
 .include ../build/rtl/seq_gates.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -55,6 +55,29 @@ tran 5u 2.02m
 meas tran islow avg i(vdd) from=2.01m to=2.02m
 let ipd_na = -islow * 1e9
 echo "ipd_na = $&ipd_na"
+
+* by block, slow ramp: the rest is the pin logic, the header and taco's own devices
+meas tran ibias avg i(v.xdut.vxbias_idd) from=2.01m to=2.02m
+meas tran iexp avg i(v.xdut.vxexp_idd) from=2.01m to=2.02m
+meas tran idet avg i(v.xdut.vxdet_idd) from=2.01m to=2.02m
+meas tran ipi avg i(v.xdut.vxpi_idd) from=2.01m to=2.02m
+meas tran iota1 avg i(v.xdut.xtaco.vxota1_idd) from=2.01m to=2.02m
+meas tran iota2 avg i(v.xdut.xtaco.vxota2_idd) from=2.01m to=2.02m
+meas tran iloss avg i(v.xdut.xtaco.vxloss_idd) from=2.01m to=2.02m
+let ipd_bias_na = ibias * 1e9
+let ipd_expvi_na = iexp * 1e9
+let ipd_detector_na = idet * 1e9
+let ipd_pi_na = ipi * 1e9
+let ipd_ota_na = (iota1 + iota2) * 1e9
+let ipd_lossctl_na = iloss * 1e9
+let ipd_rest_na = ipd_na - ipd_bias_na - ipd_expvi_na - ipd_detector_na - ipd_pi_na - ipd_ota_na - ipd_lossctl_na
+echo "ipd_bias_na = $&ipd_bias_na"
+echo "ipd_expvi_na = $&ipd_expvi_na"
+echo "ipd_detector_na = $&ipd_detector_na"
+echo "ipd_pi_na = $&ipd_pi_na"
+echo "ipd_ota_na = $&ipd_ota_na"
+echo "ipd_lossctl_na = $&ipd_lossctl_na"
+echo "ipd_rest_na = $&ipd_rest_na"
 rusage all
 .endc
 .end

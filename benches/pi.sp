@@ -14,9 +14,11 @@ xud vpt vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 xuc vnt vpt vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xun vnt vnt 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bias, vcm, VREF through 1 kOhm
+* bias, VREF through 1 kOhm, V1's common mode from a replica of taco's
+* vcm diode, so that refl keeps its place against it at every corner
 iib vdd ibpi 1u
-vvcm vcm 0 0.4
+iicm vdd vcm 0.5u
+xvcm vcm vcm 0 0 sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vvref vrefs 0 0.2
 rvref vrefs vref 1k
 
@@ -29,14 +31,14 @@ bstr str 0 v = v(vctl) - v(vbal)
 rlp str lp 1g
 clp lp 0 1
 
-* detector stand-in: one level shift and gain for V1's nodes (common level
-* at refl, +-A/4 each) and for refh and refl; 10 kOhm into the 0.5 pF holds
+* detector stand-in: one level shift and gain for V1's nodes (+-A/4 about
+* vcm) and for refh and refl; 10 kOhm into the 0.5 pF holds
 bmp smp 0 v = hcm + hgain * v(a) / 4
 bnp snp 0 v = hcm - hgain * v(a) / 4
 bmn smn 0 v = hcm - hgain * v(a) / 4
 bnn snn 0 v = hcm + hgain * v(a) / 4
-brh srh 0 v = hcm + hgain * (v(refh) - v(refl))
-brl srl 0 v = hcm
+brh srh 0 v = hcm + hgain * (v(refh) - v(vcm))
+brl srl 0 v = hcm + hgain * (v(refl) - v(vcm))
 rmp smp hmaxp 10k
 rnp snp hminp 10k
 rmn smn hmaxn 10k
@@ -69,6 +71,13 @@ foreach it 7n 68n 0.68u
   echo "null_err_pct = $&null_err_pct"
   echo "refdiff_mv = $&refdiff_mv"
 end
+
+* pole at ea (ea - eb per volt of Vpp) at the Itune of 2 kHz
+alter iit dc = 7n
+ac dec 20 100 1meg
+let hea = mag(v(xpi.ea) - v(xpi.eb))
+let hrel = hea / hea[0]
+meas ac ea_pole_hz when hrel = 0.7071 fall=1
 
 * loop at 20 kHz: vctl - vbal per volt of Vpp (positive kp damps a large
 * Vpp), integral gain from the 1 Hz point, and vctl's slew after A steps to

@@ -21,6 +21,10 @@ xlss gate ibf vss vss sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * follower holding Q1's base, wide for a low Vsg at up to 10uA
 xmf vss gate ibf ibf sg13_lv_pmos w=128u l=0.3u ng=16 as=43.52p ad=43.52p ps=256.7u pd=256.7u
 
+* 1 pF on the base line: without it ngspice stops on 'timestep too small' at
+* Q1 more often (design notes D39); the loop keeps 73 deg of phase margin or more
+xcb ibf vss cap_cmim w=25.8u l=25.8u
+
 * divider, k = 22k / 100k = 0.22
 xra vtune vb2 vss rsil w=0.5u l=5570u b=0
 xrb vb2 ibf vss rsil w=0.5u l=1570u b=0

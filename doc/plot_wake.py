@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot V1, V2 and the envelope from EN of a whole-circuit record.
+"""V1, V2 and the envelope from EN of a whole-circuit record.
 
 Usage: plot_wake.py RUN_FOLDER OUT.png. RUN_FOLDER holds run.txt (written
 by benches/quadsine_tb.sp: outi_p, outi_n, outq_p, outq_n, i(vdd), cmp) and

@@ -385,6 +385,19 @@ def thd_pct(t, x, t0, t1, harmonics=10):
     return 100.0 * math.sqrt(float(np.sum(amps[1:] ** 2))) / amps[0]
 
 
+def harmonic_pct(t, x, t0, t1, k):
+    """Harmonic k (2 or more) over the fundamental in %: 100 A_k / A_1,
+    from the same DFT of whole cycles as `thd_pct`."""
+    if int(k) != k or k < 2:
+        raise ValueError(f"harmonic {k}: an integer of 2 or more expected")
+    c = _whole_cycles(t, x, t0, t1)
+    t, x = _signal(t, x)
+    amps = np.abs(_harmonics(t, x, c, int(k)))
+    if amps[0] == 0:
+        raise ValueError("no fundamental")
+    return 100.0 * float(amps[-1]) / amps[0]
+
+
 def _fundamentals(t, i, q, t0, t1):
     """Fundamental phasors of I and Q over I's whole cycles in [t0, t1]."""
     c = _whole_cycles(t, i, t0, t1)
@@ -620,6 +633,18 @@ def am_sideband_dbc(t, x, t0, t1):
     pp = _cycle_pp(t, x, c)
     m = (np.max(pp) - np.min(pp)) / (np.max(pp) + np.min(pp))
     return 20.0 * math.log10(m / 2.0) if m > 0 else -math.inf
+
+
+def envelope_beat_pct(t, x, t0, t1):
+    """The envelope's beat in %: 100 (max E - min E) / (max E + min E)
+    over the per-cycle peak-to-peak E_k of the whole cycles in [t0, t1]
+    (at least 40), so a Vpp that swings 200 mV +-2% reads 2."""
+    c = _whole_cycles(t, x, t0, t1, min_cycles=SPUR_MIN_CYCLES)
+    t, x = _signal(t, x)
+    pp = _cycle_pp(t, x, c)
+    if not np.max(pp) > 0:
+        raise ValueError("no envelope")
+    return 100.0 * float(np.max(pp) - np.min(pp)) / float(np.max(pp) + np.min(pp))
 
 
 def spur_dbc(t, x, t0, t1, f0=None, f_max=None):

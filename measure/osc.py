@@ -28,10 +28,11 @@ figures nan.
 
 Output. `name = value` lines with 6 significant digits, in this order:
 f_khz, amp_vpp_mv (I), amp_vpp_mv (Q), amp_err_pct (worst of I and Q
-against --vref-mv), thd_pct (I), thd_pct (Q), quad_err_deg, settle_ms,
+against --vref-mv), thd_pct (I), thd_pct (Q), h2_pct (I), h2_pct (Q),
+h3_pct (I), h3_pct (Q), quad_err_deg, settle_ms,
 overshoot_pct (with --t-step), start_peak_pct, idd_ua, v1_dc_mv, kick_mv
-(with a cmp column), spur_dbc (with --spur). settle, overshoot,
-start_peak and spur are the worse of I and Q. With --f0, every figure but
+(with a cmp column), spur_dbc and beat_pct (with --spur). settle,
+overshoot, start_peak, spur and beat are the worse of I and Q. With --f0, every figure but
 f_khz is nan unless f is within --f-tol-pct of it. A figure that cannot
 be computed is printed `name = nan` with a `# name: why` line on stderr;
 the exit status is 1 if any figure is nan and not named in
@@ -49,9 +50,9 @@ import measure as m
 DEFAULT_COLS = "outi_p,outi_n,outq_p,outq_n,idd"
 REQUIRED = ("outi_p", "outi_n", "outq_p", "outq_n", "idd")
 OPTIONAL = ("cmp",)
-FIGURES = ("f_khz", "amp_vpp_mv", "amp_err_pct", "thd_pct", "quad_err_deg",
+FIGURES = ("f_khz", "amp_vpp_mv", "amp_err_pct", "thd_pct", "h2_pct", "h3_pct", "quad_err_deg",
            "settle_ms", "overshoot_pct", "start_peak_pct", "idd_ua",
-           "v1_dc_mv", "kick_mv", "spur_dbc")
+           "v1_dc_mv", "kick_mv", "spur_dbc", "beat_pct")
 FAILURES = (ValueError, ZeroDivisionError, FloatingPointError, np.linalg.LinAlgError)
 
 
@@ -188,6 +189,9 @@ def run(a, out=None, err=None):
         put("amp_err_pct", lambda: m.amp_err_pct(amps["i"], amps["q"], a.vref_mv), settled_gate)
     put("thd_pct", lambda: m.thd_pct(t, i, w0, w1), settled_gate)
     put("thd_pct", lambda: m.thd_pct(t, q, w0, w1), settled_gate)
+    for k in (2, 3):
+        put(f"h{k}_pct", lambda k=k: m.harmonic_pct(t, i, w0, w1, k), settled_gate)
+        put(f"h{k}_pct", lambda k=k: m.harmonic_pct(t, q, w0, w1, k), settled_gate)
     put("quad_err_deg", lambda: m.quad_err_deg(t, i, q, w0, w1), settled_gate)
     if gate is None and settle is None:
         r.fail("settle_ms", settle_err)
@@ -215,14 +219,23 @@ def run(a, out=None, err=None):
             return m.kick_mv(t, i, e)[0]
         put("kick_mv", kick, settled_gate)
     if a.spur:
-        def spur():
+        def spur_window():
             s0, s1 = _settled_window(t, i, t_ref, a.spur_cycles)
             if settle is not None and s0 < a.t_en + settle:
                 raise ValueError(f"spur window starts at {s0:.6g} s, before settling "
                                  f"ends at {a.t_en + settle:.6g} s")
+            return s0, s1
+
+        def spur():
+            s0, s1 = spur_window()
             return max(m.spur_dbc(t, i, s0, s1, f_max=a.spur_fmax),
                        m.spur_dbc(t, q, s0, s1, f_max=a.spur_fmax))
+
+        def beat():
+            s0, s1 = spur_window()
+            return max(m.envelope_beat_pct(t, i, s0, s1), m.envelope_beat_pct(t, q, s0, s1))
         put("spur_dbc", spur, gate)
+        put("beat_pct", beat, gate)
 
     for name, value in r.lines:
         print(f"{name} = {value:.6g}", file=out)

@@ -45,12 +45,12 @@ def setup_fake(tmp_path, monkeypatch, limit, extra=""):
 
 def test_a_stopped_run_is_rerun_with_smaller_steps(tmp_path, monkeypatch, capsys):
     setup_fake(tmp_path, monkeypatch, limit=0.05e-6)
-    folder, count = osc.run(tmp_path, "trial1", {"tmax": 0.5e-6}, trial=True)
+    folder, count = osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
     out = capsys.readouterr().out
-    assert out.count("rerun with tmax") == 2
-    assert "tmax = 100 ns" in out and "tmax = 40 ns" in out
-    assert count == 1000 + 300 + 300
-    assert (folder / "ngspice.stopped1.log").is_file() and (folder / "ngspice.stopped2.log").is_file()
+    assert out.count("rerun with tmax") == 1
+    assert "tmax = 40 ns" in out
+    assert count == 1000 + 300
+    assert (folder / "ngspice.stopped1.log").is_file() and not (folder / "ngspice.stopped2.log").exists()
 
 
 def test_a_run_that_passes_at_once_is_not_rerun(tmp_path, monkeypatch, capsys):
@@ -69,5 +69,5 @@ def test_a_stop_at_every_step_or_another_fault_fails(tmp_path, monkeypatch):
 def test_another_fault_is_not_rerun(tmp_path, monkeypatch, capsys):
     setup_fake(tmp_path, monkeypatch, limit=0.05e-6, extra="Error: no such vector xdut.vtune")
     with pytest.raises(SystemExit):
-        osc.run(tmp_path, "trial1", {"tmax": 0.5e-6}, trial=True)
+        osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
     assert "rerun" not in capsys.readouterr().out

@@ -87,9 +87,14 @@ def test_figures(tmp_path, swap):
     assert code == 0, err
     names = [n for n, _ in figs]
     assert names == ["f_khz", "amp_vpp_mv", "amp_vpp_mv", "amp_err_pct", "thd_pct", "thd_pct",
+                     "h2_pct", "h2_pct", "h3_pct", "h3_pct",
                      "quad_err_deg", "settle_ms", "overshoot_pct", "start_peak_pct", "idd_ua",
                      "v1_dc_mv"]
-    v = [x for _, x in figs]
+    h = [x for _, x in figs[6:10]]
+    assert h[0] < 0.01 and h[1] < 0.01                        # no H2 on either
+    assert h[2] == pytest.approx(100 * ci["h3"], abs=0.05)    # I's H3 first
+    assert h[3] == pytest.approx(100 * cq["h3"], abs=0.05)
+    v = [x for _, x in figs[:6] + figs[10:]]
     assert v[0] == pytest.approx(20.0, abs=0.01)
     assert v[1] == pytest.approx(1e3 * ci["vpp"], abs=0.5)    # I first
     assert v[2] == pytest.approx(1e3 * cq["vpp"], abs=0.5)    # then Q
@@ -120,15 +125,18 @@ def test_entry_point_off_target_fails_and_allow_missing(tmp_path):
             "start_peak_pct,idd_ua,v1_dc_mv"
     p = subprocess.run(cmd + ["--f0", "25e3", "--allow-missing", allow],
                        cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0 and p.stdout.count("nan") == 12 - 1
+    assert p.returncode == 1 and "# h2_pct: f = 20000" in p.stderr
+    p = subprocess.run(cmd + ["--f0", "25e3", "--allow-missing", allow + ",h2_pct,h3_pct"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0 and p.stdout.count("nan") == 16 - 1
 
 
 def test_f0_within_tolerance_computes_all(tmp_path):
     osc_file(tmp_path / "osc.txt")
     code, figs, err = run([tmp_path / "osc.txt"] + BASE + ["--f0", "20.3e3"])  # 1.5% off
-    assert code == 0 and not any(math.isnan(v) for _, v in figs) and len(figs) == 12
+    assert code == 0 and not any(math.isnan(v) for _, v in figs) and len(figs) == 16
     code, figs, err = run([tmp_path / "osc.txt"] + BASE + ["--f0", "20.5e3"])  # 2.4% off
-    assert code == 1 and sum(math.isnan(v) for _, v in figs) == 11
+    assert code == 1 and sum(math.isnan(v) for _, v in figs) == 15
 
 
 def test_flat_output_gives_nan_and_fails(tmp_path):
@@ -188,6 +196,24 @@ def test_worst_of_start_peak_and_spur(tmp_path, swap):
     assert code == 0, err
     assert got["start_peak_pct"] == pytest.approx(overshoot(0.5), abs=0.5)
     assert got["spur_dbc"] == pytest.approx(-38.0, abs=0.5)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_beat_is_the_worse_of_i_and_q(tmp_path, swap):
+    t_end = 3e-3
+    t = grid(t_end, 200e-9)
+    theta = W * t
+    beat = 2 * math.pi * 870.0 * t
+    i = 0.1 * (1 + 0.016 * np.sin(beat)) * np.cos(theta)        # +-1.6%
+    q = -0.1 * (1 + 0.004 * np.sin(beat + 1.0)) * np.sin(theta)  # +-0.4%
+    if swap:
+        i, q = q * -1, i
+    idd = np.full_like(t, -40e-6)
+    write_wrdata(tmp_path / "b.txt", t, [VCM + i / 2, VCM - i / 2, VCM + q / 2, VCM - q / 2, idd])
+    code, figs, err = run([tmp_path / "b.txt", "--vref-mv", 200, "--t-en", 0, "--t-end", t_end, "--spur"])
+    got = dict(figs)
+    assert code == 0, err
+    assert got["beat_pct"] == pytest.approx(1.6, abs=0.05)
 
 
 @pytest.mark.parametrize("content", ["", "0 1 2\n1 2 x\n", "0 1 0 2\n1 2 1 3\n"])

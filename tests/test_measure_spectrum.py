@@ -46,6 +46,25 @@ def test_thd_sums_powers():
     assert m.thd_pct(t, x + 0.005, T0, T1) == pytest.approx(100 * math.sqrt(2) * 0.01, abs=0.05)
 
 
+def test_harmonic_pct_picks_its_own_harmonic():
+    t = T_GRID
+    x = 0.1 * (np.cos(W * t) + 0.004 * np.cos(2 * W * t + 0.3) + 0.012 * np.sin(3 * W * t))
+    assert m.harmonic_pct(t, x, T0, T1, 2) == pytest.approx(0.4, abs=0.02)
+    assert m.harmonic_pct(t, x, T0, T1, 3) == pytest.approx(1.2, abs=0.02)
+    assert m.harmonic_pct(t, x + 0.01, T0, T1, 2) == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("k", [1, 0, 2.5])
+def test_harmonic_pct_rejects_a_bad_order(k):
+    with pytest.raises(ValueError):
+        m.harmonic_pct(T_GRID, np.cos(W * T_GRID), T0, T1, k)
+
+
+def test_harmonic_pct_flat_raises():
+    with pytest.raises(ValueError):
+        m.harmonic_pct(T_GRID, np.zeros_like(T_GRID), T0, T1, 2)
+
+
 @pytest.mark.parametrize("shift_deg, expect", [(0.0, 0.0), (2.0, 2.0), (-2.0, 2.0), (5.0, 5.0)])
 def test_quad_err_deg(shift_deg, expect):
     t = T_GRID

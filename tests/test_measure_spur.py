@@ -60,6 +60,17 @@ def test_am_sidebands_500hz():
     assert m.line_spur_dbc(t, x, 0.2 * T, t[-1]) < -50
 
 
+def test_envelope_beat_pct():
+    t = grid(84.2 * T, T / 100)
+    x = A * (1 + 0.016 * np.cos(2 * math.pi * 870 * t)) * np.sin(W * t)
+    assert m.envelope_beat_pct(t, x, 0.2 * T, t[-1]) == pytest.approx(1.6, abs=0.05)
+    assert m.envelope_beat_pct(t, A * np.sin(W * t), 0.2 * T, t[-1]) < 0.01
+    with pytest.raises(ValueError):
+        m.envelope_beat_pct(t, np.zeros_like(t), 0.2 * T, t[-1])
+    with pytest.raises(ValueError):
+        m.envelope_beat_pct(t, x, 0.2 * T, 20 * T)  # under 40 cycles
+
+
 def test_spur_takes_larger_of_line_and_am():
     t = grid(84.2 * T, 100e-9)
     depth = 2 * 10 ** (-45 / 20)

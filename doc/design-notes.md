@@ -377,3 +377,29 @@ final 48,392); ss_cold 195.9 mVpp, 0.153%, 0.002 deg, 0.44 ms, 0.85%,
 In that CI run, mismatch sample 5's trim trial stopped with 'timestep too
 small' at 0.657 ms with the 0.1 us cap, so the cap makes the stop rarer
 but does not remove it (D37).
+
+D39. The stop at Q1 (D32 to D38), with 1 pF from Q1's base line (ibf)
+to vss, was run on D37's 16 decks (the osc20k final run at ss_cold and
+ff_hot to 100 us, clock phases 0, 70, 190 and 310 ns, EN on time and
+130 ns late) and on mismatch sample 5's 20 kHz trim trial at tt, each as
+a scratch copy of the committed circuits with the bench's decks. With the
+largest step at 0.5 us (a 100th of the period), 6 of the 16 still stopped
+(every ss_cold deck but the two at a 70 ns phase; every ff_hot deck
+finished), against 11 of 16 without it (D37), so the capacitor makes the
+stop rarer and does not remove it. With the largest step at 0.1 us, all
+16 finished, and sample 5's trial, which stops without the capacitor at
+0.6568 ms exactly as in CI, finished too. A dump of every node of that
+trial up to the stop shows where it happens: the detector's comparator
+output co sits at 0.61 V and its first inverter is switching (cmp 0.66 V
+falling, cmpb rising), with the step shrinking from 41 ns to 3 ns before
+it collapses to 1e-19 s. The ss_cold stops of D37 fall on the clock's
+rising edge at the pin gate, the ff_hot ones on EN's edge, so every stop
+seen is at a logic transition; itl4 = 1000 did not move the ss_cold stop
+at 12.5 us. The converter's loop gain with the capacitor (break at the
+base follower's gate, .ac, bias cell and expvi as in the expvi bench, at
+VTUNE 0.3, 0.6 and 1.0 V) crosses at 3.0 to 7.3 MHz with 73 to 96 deg of
+phase margin at tt, ss_cold and ff_hot (92 to 102 deg without; the HBTs are off at 0.3 V at ss_cold). The
+capacitor stays in expvi, the benches keep the 0.1 us cap with its 40 ns
+rerun as a guard, and the cause inside ngspice was not found. The other
+draw of 8 samples that stopped a final run at 0.323 ms was not rerun: its
+seed is not on record.
