@@ -68,8 +68,10 @@ conductance is proportional to Itune, so Gm = 15.2 uS per uA of Itune
 an Itune/4 replica of the vpt diode, so their drains sit near vpt as the
 diode's does. Dummy PMOS with their wells on the tails' cascode nodes
 return the pair sources' junction leakage to the outputs, which matters
-at ff_hot below about 20 nA. Self-cascoded NMOS loads give Gm/go above
-30, and a CMFB of two PMOS pairs holds the outputs at vcm. Output current
+at ff_hot below about 20 nA. Self-cascoded NMOS loads (6u/12u under 12u/3u, sized for an output
+offset under 2 mV sigma) give Gm/go above 30, and a CMFB of two PMOS
+pairs holds the outputs at vcm, with 0.8 pF from each output to the
+loads' gate line for the common-mode loop's phase. Output current
 into outp is +Gm (inp - inn).
 
 ## lossctl
@@ -101,19 +103,27 @@ held, so every output is steady for a half cycle. The PI reads
 which is Vpp(V1) - VREF when refh - refl = VREF/2. One follower per node
 feeds both its maximum and its minimum hold, so its offset cancels, and
 the reference passes through channels of the same kind, so the common
-gain of the followers and the common part of the pedestals cancel.
+gain of the followers and the common part of the pedestals cancel. Every
+PMOS follower (16u/2u) and its source (8u/4u) is the same on signal and
+reference, and the NMOS followers (16u/4u) and their sinks (2u/16u) are
+sized so that the chains' mismatch stays near 1.2% of amplitude (1 sigma).
 Phases come from cmp (high while V2 > 0) and d (cmp about 30 ns late):
-A = cmp and d, B = not cmp and not d. The maximum and refh track on A and
-copy on B; the minimum and refl the other way. RST closes every switch,
-so the PI reads a held Vpp of zero at release.
+A = cmp and d, B = not cmp and not d. The maximum and both references
+track on A and copy on B, and the minimum the other way, so the supply's
+ripple sampled into hrefh and hrefl cancels as it does between hmaxp and
+hmaxn. RST closes every switch, so the PI reads a held Vpp of zero at
+release. The phase logic runs on a supply switched off in power-down; the
+comparator and its two output inverters stay on vdd. In power-down the
+sinks' gate line is held at vss and every switch is closed.
 
 ## pi
 
 Four PMOS pairs compare each held extreme with the nearer reference
-(hmaxp with hrefh, hminp with hrefl, and the n side alike), so each pair
-stands at about 44 mV at balance, and sum the error into two NMOS loads,
-ea and eb. The integral path is a floating C_PI (10 pF) between plates vi
-and w, each sunk by a like copy of one load (twelve 1u/16u units in
+(hmaxp with hrefh, hminp with hrefl, and the n side alike), and sum the
+error into two NMOS loads, ea and eb. refl sits about VREF/4 below VCM
+(an NMOS diode at a quarter of VCM's density) and refh VREF/2 above it, so
+every pair stands near zero at balance. The integral path is a floating C_PI (10 pF) between plates vi
+and w, each sunk by a like copy of one load (twelve 1.2u/31.2u units in
 series) and sourced by matched PMOS copies, with a common-mode loop on
 the plates; the standing current and the copies' ratio cancel in vi - w.
 The followers put vi and w on vctl and vbal. The proportional path biases
@@ -121,10 +131,11 @@ the followers from copies of the load currents, so vctl - vbal falls as
 the held Vpp rises. RST closes T-switches from both plates to the balance
 level pv (Geq about 0). The VREF V-I stage forces VREF across 32 kOhm of
 rsil and copies that current through 16 kOhm of matched rsil, so
-refh - refl = VREF/2 with refl on an NMOS diode at VCM's density.
+refh - refl = VREF/2. An NMOS cascode on the stage's output device keeps
+the supply's ripple off the copied current.
 
-At 20 kHz, tt: Kp = 0.102 V of vctl - vbal per V of held Vpp error,
-integral gain 213 /s per V, zero at w0/60 and crossover near w0/17.5 with
+At 20 kHz, tt: Kp = 0.106 V of vctl - vbal per V of held Vpp error,
+integral gain 221 /s per V, zero at w0/60 and crossover near w0/17.5 with
 about 53 deg of phase margin including the one-cycle sampling delay
 (the loop gain per volt of steering is 0.2 S w0, S = 2.7 /V from
 lossctl). vctl slews at about 25 V/s both ways.

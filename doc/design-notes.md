@@ -403,3 +403,90 @@ capacitor stays in expvi, the benches keep the 0.1 us cap with its 40 ns
 rerun as a guard, and the cause inside ngspice was not found. The other
 draw of 8 samples that stopped a final run at 0.323 ms was not rerun: its
 seed is not on record.
+
+D40. The detector's follower chains set most of the amplitude's spread
+under mismatch (R18): the det bench's held Vpp read 188.0 to 214.2 mVpp
+over 8 samples at tt, sigma 8.93 mV (4.5%). Every PMOS follower is now
+16u/2u and every PMOS source 8u/4u, the NMOS followers 16u/4u and their
+sinks 2u/16u on a sink diode of their own size. Input and reference
+followers are kept alike: unlike followers or sources (16u/2u against
+8u/0.5u, or 16u/8u sources against 4u/2u) left 0.3 to 0.6% of gain error
+between signal and reference at ff_hot in scratch runs. The held Vpp now
+reads 196.1 to 202.9 mVpp, sigma 2.50 mV (1.25%) (signoff sim
+signoff/detector.toml det --corner tt --samples 8). The input followers'
+gate load rose from 3.8 to 7.3 fF per integrator node (.ac at 200 kHz,
+tt). In power-down (R20) the sinks' gate line is pulled to vss, the logic
+runs on a switched supply, and enb closes every switch, so the holds sit
+on the followers. The comparator's two output inverters stay on vdd: on
+the switched supply their crowbar current from the slowly moving
+comparator output pulled it down and cost 0.6% of held Vpp at ff_hot. The
+macro's ipd at ff_hot fell from 189.9 to 138.6 and 139.6 nA (fast and
+slow ramp), the detector's share from 84.6 to 28.4 nA (signoff sim
+signoff/quadsine.toml pd --corner ff_hot, with the other blocks as they
+stood mid-change). The supply ripple reached the held Vpp mostly through
+the reference pair (R22), because hrefl tracked and copied on the
+minimum's phases and hrefh on the maximum's, so the two sampled the
+supply at different instants. Both references now take the maximum's
+phases. The det bench's second transient (50 mVpp of 1 MHz on vdd, f0 at
+1 MHz / 5.125) reads ripple_err_pct 2.93% before and 0.14, 0.61 and
+0.17% after at tt, ss_cold and ff_hot (signoff sim signoff/detector.toml
+det at each corner; the ss_cold and ff_hot figures before come from
+scratch runs of the same deck on the old cell).
+
+D41. The PI's offset under mismatch (R18, D29): its integral copies
+(192 um2), loads (256 um2) and common-mode sources (64 um2 a side) were
+small, and its input pairs stood at VREF/4 at balance, where a
+weak-inversion pair keeps 0.67 of its gm per current. refl's diode now
+runs at a quarter of the density of taco's vcm diode, so refl sits 44 to
+58 mV below vcm and refh near vcm + VREF/4 with refh - refl still VREF/2,
+and every pair stands near zero. Loads, copies and qa/qb have about 2.25
+times their area, and the copy ratio and the followers' bias fractions
+keep ki at 221 /s and kp at 0.106 V/V (213 and 0.102 before). With one
+device group mismatched at a time (16 samples, 20 kHz, scratch), the
+copies went from 2.32 to 1.49 mV, qa/qb from 2.26 to 0.95, the tails
+from 0.93 to 0.09 and the pairs from 1.28 to 1.00 mV. The pi bench's null
+reads 3.16 mV sigma over 8 samples at 20 kHz against 4.63 mV before (3.44
+against 5.41 at 2 kHz, 2.84 against 3.25 at 200 kHz; signoff sim
+signoff/quadsine.toml pi --corner tt --samples 8), so the integral path
+is halved (3.23 to 1.77 mV) and the whole PI is not. The pole at ea at
+the Itune of 2 kHz fell from 33 to 17.7 kHz at tt (21.6 and 24.2 kHz at
+ss_cold and ff_hot), 0.34 deg at the 2 kHz loop's crossover near 114 Hz.
+At ss_cold 1.4% of the null (-1.55 to -1.49%) is the V-I stage's own
+offset (vx 197.3 mV against 200 mV, xvd's drain 0.13 V above xvc's):
+open. The supply ripple reached refh - refl (R22) through xms's drain
+(md follows vdd and couples into vo through Cgd) and through the V-I
+OTA's short tail. An NMOS cascode on xms, gated from that OTA's tail
+node, and 16 um long tail devices cut the ripple on refh - refl from
+1.39% to 0.41% pp of VREF/2 (scratch copies of the pi bench with 50 mVpp
+of 1 MHz on vdd). A filter on the mirror's gate line did not work: the
+gate leaks about 77 pA, which a large series resistor turns into an
+offset.
+
+D42. The integrator OTA's output offset (R19) read 7.2, 6.8 and 7.5 mV
+sigma over 8 samples at tt, ss_cold and ff_hot (the new offset_mv of the
+ota bench, run on the old cell). Scratch runs of 40 seeds with one group
+of devices enlarged at a time put most of it in the 1u/2u loads, then in
+the degeneration halves, which carry the doublet's standing imbalance,
+the tails, the input pairs and the midpoints' sinks. The loads and the
+CMFB diode units are now 6u/12u with 12u/3u cascodes, the halves and
+midpoint diodes 4u/1u fingers, each tail six 8u/2u units and the NMOS
+unit 1u/16u; the leakage dummies grew by the halves' extra junction
+edge. The loads' gate area put a pole on vcmfb near the common-mode
+loop's crossover and a common-mode step rang at 68 nA, so a 0.8 pF
+cap_cmim from each output to vcmfb was added (about 4% more capacitance
+on each integrator node, which the trim absorbs). The offset now reads
+1.25, 1.21 and 1.31 mV sigma over 8 samples (signoff sim
+signoff/quadsine.toml ota --samples 8 at each corner) and 1.81 mV over 40
+scratch seeds at tt, so the margin to 2 mV is small. Loads of 8u/16u
+gave 1.64 mV but made the common-mode loop ring at 0.68 uA. hd3 at
+100 mV peak rose to 0.31, 0.33 and 0.45% and the Gm phase to -0.58 deg,
+from the longer halves. The CMFB sense pairs are symmetric and make
+almost no 2f common mode (cm_even_mv -0.03 mV at tt, 0.24 mV sigma over
+8 samples), far below the 4.3 to 4.8 mV of 2f on V1, so its source lies
+in another cell; a degenerated sense cut the common-mode loop's
+transconductance by 40% and was not kept. Open: the ota bench's
+power-down operating point still falls back to ngspice's transient
+solution in 5 of 9 runs at ss_cold (the nominal and 8 samples), where
+every node sits on femtoamps, so its ioff there is void; a common-mode
+step above 0.68 uA overshoots 1.3 to 1.5 times, and no loop-gain bench
+gives its phase margin yet.
