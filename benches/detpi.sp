@@ -66,6 +66,8 @@ ccmp cmp 0 5f
 * Three input amplitudes at each frequency, the drift over whole cycles
 * once the holds and the copies have settled, then the line through the
 * three points gives the Vpp of zero drift.
+* a 1e12 ohm shunt on every node: the channels' stack nodes are off both ways before EN
+.option rshunt=1e12
 .control
 let ntp = 0
 foreach fk 20 200

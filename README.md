@@ -84,6 +84,10 @@ Set-up and the main job (the whole circuit at 20 kHz, typical corner):
 
     make main
 
+It prints the osc20k figures and writes the wake-up plot to
+build/plots/wake_tt.png; `make plots` remakes doc/wake_tt.png from the
+same run.
+
 The tests (measurements, sequencer, planted faults):
 
     make test
@@ -107,6 +111,14 @@ Things the benches do that a reader must know:
   run; the sequencer's own bench in Icarus judges READY's count.
 - The ripple bench (50 mVpp of 1 MHz in series with VDD) stands for the
   logic's supply noise, since the clock is held in the transistor runs.
+  Sampled once a cycle, 1 MHz aliases to a beat of the amplitude at
+  1 MHz - 50 f0, which falls wherever the trim leaves f0; a second run
+  puts the ripple at 50 f0 + f0/17.5, so the beat falls at the amplitude
+  loop's crossover. Each run prints spur_dbc and beat_pct (the
+  envelope's swing, +-%), and the row holds both.
+- The pd bench reads the supply current of each block through a copy of
+  taco and quadsine with a 0 V source in each block's supply
+  (benches/supply_probe.py, made by `make all`).
 - VTUNE is trimmed to the target frequency by trial runs that read f once
   the amplitude has settled; trials take RST from a source and run
   without d_cosim (benches/seq_trial.sp), with the same transistors as
@@ -114,7 +126,9 @@ Things the benches do that a reader must know:
   within 2% of the target.
 - The largest step is a 100th of the period and at most 0.1 us: with
   0.5 us, ngspice stopped with 'timestep too small' in 11 of 16 scratch
-  runs of the first 100 us (doc/design-notes.md, D37). A transient that
+  runs of the first 100 us (doc/design-notes.md, D37), and 6 of 16 with
+  the 1 pF on Q1's base line (D39). Every stop seen falls on a logic
+  transition; logic behind a supply header made them frequent (D6, D43). A transient that
   still stops is run again with a largest step of 40 ns; the bench prints
   each stop, and the sign-off takes such a run as giving no value.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read

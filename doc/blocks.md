@@ -68,11 +68,11 @@ conductance is proportional to Itune, so Gm = 15.2 uS per uA of Itune
 an Itune/4 replica of the vpt diode, so their drains sit near vpt as the
 diode's does. Dummy PMOS with their wells on the tails' cascode nodes
 return the pair sources' junction leakage to the outputs, which matters
-at ff_hot below about 20 nA. Self-cascoded NMOS loads (6u/12u under 12u/3u, sized for an output
-offset under 2 mV sigma) give Gm/go above 30, and a CMFB of two PMOS
-pairs holds the outputs at vcm, with 0.8 pF from each output to the
-loads' gate line for the common-mode loop's phase. Output current
-into outp is +Gm (inp - inn).
+at ff_hot below about 20 nA. Self-cascoded NMOS loads (6u/12u under
+12u/3u, sized for an output offset under 2 mV sigma) give Gm/go above
+30, and a CMFB of two PMOS pairs holds the outputs at vcm, with 0.8 pF
+from each output to the loads' gate line for the common-mode loop's
+phase. Output current into outp is +Gm (inp - inn).
 
 ## lossctl
 
@@ -121,11 +121,12 @@ sinks' gate line is held at vss and every switch is closed.
 Four PMOS pairs compare each held extreme with the nearer reference
 (hmaxp with hrefh, hminp with hrefl, and the n side alike), and sum the
 error into two NMOS loads, ea and eb. refl sits about VREF/4 below VCM
-(an NMOS diode at a quarter of VCM's density) and refh VREF/2 above it, so
-every pair stands near zero at balance. The integral path is a floating C_PI (10 pF) between plates vi
-and w, each sunk by a like copy of one load (twelve 1.2u/31.2u units in
-series) and sourced by matched PMOS copies, with a common-mode loop on
-the plates; the standing current and the copies' ratio cancel in vi - w.
+(an NMOS diode at a quarter of VCM's density) and refh VREF/2 above it,
+so every pair stands near zero at balance. The integral path is a
+floating C_PI (10 pF) between plates vi and w, each sunk by a like copy
+of one load (twelve 1.2u/31.2u units in series) and sourced by matched
+PMOS copies, with a common-mode loop on the plates; the standing current
+and the copies' ratio cancel in vi - w.
 The followers put vi and w on vctl and vbal. The proportional path biases
 the followers from copies of the load currents, so vctl - vbal falls as
 the held Vpp rises. RST closes T-switches from both plates to the balance

@@ -398,11 +398,11 @@ seen is at a logic transition; itl4 = 1000 did not move the ss_cold stop
 at 12.5 us. The converter's loop gain with the capacitor (break at the
 base follower's gate, .ac, bias cell and expvi as in the expvi bench, at
 VTUNE 0.3, 0.6 and 1.0 V) crosses at 3.0 to 7.3 MHz with 73 to 96 deg of
-phase margin at tt, ss_cold and ff_hot (92 to 102 deg without; the HBTs are off at 0.3 V at ss_cold). The
-capacitor stays in expvi, the benches keep the 0.1 us cap with its 40 ns
-rerun as a guard, and the cause inside ngspice was not found. The other
-draw of 8 samples that stopped a final run at 0.323 ms was not rerun: its
-seed is not on record.
+phase margin at tt, ss_cold and ff_hot (92 to 102 deg without; the HBTs
+are off at 0.3 V at ss_cold). The capacitor stays in expvi, the benches
+keep the 0.1 us cap with its 40 ns rerun as a guard, and the cause
+inside ngspice was not found. The other draw of 8 samples that stopped a
+final run at 0.323 ms was not rerun: its seed is not on record.
 
 D40. The detector's follower chains set most of the amplitude's spread
 under mismatch (R18): the det bench's held Vpp read 188.0 to 214.2 mVpp
@@ -490,3 +490,26 @@ solution in 5 of 9 runs at ss_cold (the nominal and 8 samples), where
 every node sits on femtoamps, so its ioff there is void; a common-mode
 step above 0.68 uA overshoots 1.3 to 1.5 times, and no loop-gain bench
 gives its phase margin yet.
+
+D43. With the detector of D40, whose phase logic ran on a supply behind a
+PMOS header, the first whole-circuit sign-off run stopped with 'timestep
+too small' in 5 of the 11 osc20k benches it reached (the ss_cold trial
+at 136 us and mismatch sample 3's trial even at 40 ns; the tt final run
+at 124 us; samples 1 and 4 once each), against 1 in 22 runs in the CI
+run of commit 8870210. On six copies of the stopped tt final run (clock
+phases 0, 70 and 190 ns, EN on time and 130 ns late, to 200 us, largest
+step 0.1 us), the committed circuits stopped 3 times; with the old
+detector in place and every other block new, none stopped; with the old
+OTA and the new detector, 3 of 6 stopped; 2 pF on the switched supply
+instead of 0.14 pF still stopped 1 of 3. Every stop fell where the
+comparator's slowly moving output flips the first inverter and the logic
+on the switched supply draws its current, the same trap as D6. Fix: the
+logic is back on vdd, and the switch drivers' NOR takes enb as a third
+input, so power-down still closes every switch with no contention; none
+of the six decks stops with it. To win back the leakage, each channel's
+sink has a minimum-L NMOS enable below it (an off 2u/16u sink alone leaks
+2.5 nA at ff_hot): the detector alone in power-down at ff_hot draws 32.3
+nA (44.9 nA without the enables, 28.4 nA with the header; scratch
+transient of the cell). The largest leaks left are the delay chain's
+first inverter (5.6 nA through its off 0.3u/1u NMOS), the comparator's
+first inverter and the driver NOR's stack (about 4 nA each).
