@@ -32,8 +32,6 @@ STEP_AFTER = 40
 TMAX_CAP = 0.1e-6
 TRIAL_READ = 6            # periods at its end that give f
 SPUR_PERIODS = 50         # periods from release to the end of the ripple run
-BEAT_ALIAS = 50           # 1 MHz over 20 kHz: the harmonic of f0 next to the ripple
-CROSSOVER = 1 / 17.5      # the amplitude loop's crossover over f0 (doc/blocks.md, pi)
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
 # largest step of the rerun of a transient that stopped on 'Timestep too
 # small' at expvi's Q1 (design notes D32, D35, D37)
@@ -205,7 +203,7 @@ def osc(args):
             break
     print(f"vtune_v = {vtune:.6g}")
 
-    # the ripple runs and a mismatch sample have no step: no row of theirs
+    # the ripple run and a mismatch sample have no step: no row of theirs
     # reads the overshoot; the spur needs 41 settled periods
     if args.ripple:
         t_spur = t_rel + SPUR_PERIODS * period
@@ -223,20 +221,7 @@ def osc(args):
         cmd += ["--spur"]
     folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
     spent += count
-    status, figures = measure_run(cmd, folder)
-
-    # the aliased beat of the ripple at 1 MHz falls wherever the trim left
-    # f0; a second run puts it at the amplitude loop's crossover
-    if args.ripple and not math.isfinite(figures.get("f_khz", math.nan)):
-        print("# no f from the 1 MHz ripple run: the crossover run is not made", file=sys.stderr)
-        return 1
-    if args.ripple:
-        f_beat = CROSSOVER * figures["f_khz"] * 1e3
-        f_ripple = BEAT_ALIAS * figures["f_khz"] * 1e3 + f_beat
-        print(f"# ripple at {f_ripple / 1e3:.4f} kHz: beat at {f_beat:.1f} Hz, the loop's crossover")
-        folder, count = run(run_dir, "crossover", base | {"vtune": vtune, "f_ripple": f_ripple} | final)
-        spent += count
-        status |= measure_run(cmd, folder)[0]
+    status = measure_run(cmd, folder)[0]
     print(f"# timepoints: bench {spent}")
     return status
 

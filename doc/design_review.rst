@@ -2,7 +2,8 @@ Design review
 =============
 
 Each finding of the plan's review (R1 to R11), of the review of the first
-circuit (R12 to R17) and of the second review of the plan (S1, S2), with
+circuit (R12 to R17), of the review of the regulating loop (R18 to R22)
+and of the second review of the plan (S1, S2), with
 its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures are from the schematic and name their
 run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
@@ -149,7 +150,60 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        the CI run of commit 8870210; mismatch sample 5's 20 kHz trim
        trial still stopped with 'timestep too small', so its figures are
        void and thd_20k_mc, quad_20k_mc and settle_20k_mc are listed. The
-       cause inside ngspice was not found.
+       cause inside ngspice was not found. With 1 pF on Q1's base line the
+       stop is rarer (D39); every stop dumped falls on the detector's
+       comparator edge or a clock edge, a logic supply behind a header
+       made them frequent (D43), and the CI run of commit d94b803 still
+       voids mismatch samples 2, 3 and 6 at 20 kHz (D44).
+   * - R18
+     - The amplitude spread under mismatch: 180.2 to 216.0 mVpp over 8
+       samples at tt, about 4.9% (1 sigma), mostly from the detector's
+       follower chains (4.3%) and the PI's integral path (2.3%).
+     - high
+     - Detector: every follower and source the same and larger (16u/2u
+       and 8u/4u PMOS, 16u/4u NMOS, 2u/16u sinks). PI: references VREF/4
+       either side of VCM, loads, copies and common-mode sources 2.25
+       times the area (design-notes D40, D41).
+     - det bench: held Vpp sigma 8.93 to 2.50 mV over 8 samples (detector
+       of D40); pi bench: null sigma 4.63 to 3.16 mV at 20 kHz; detpi
+       bench and amp_20k_mc, amp_200k_mc: detpi null sigma 1.25 and 1.15% at 20 and 200 kHz over 8 samples at tt (-1.59 to +2.00%); amp_20k_mc 197.2 to 207.5 mVpp and amp_200k_mc 198.8 to 208.3 mVpp over the samples with a figure, against 180.2 to 216.0 before (CI, commit d94b803)
+   * - R19
+     - THD under mismatch up to 1.48%, mostly H2, from the OTA's output
+       offset (loads 1u/2u, 7.2 mV sigma).
+     - high
+     - OTA loads and CMFB diode units 6u/12u under 12u/3u cascodes,
+       larger halves, tails and NMOS unit; 0.8 pF from each output to
+       the loads' gate line. The CMFB sense was left as it is: it makes
+       0.03 mV of even common mode at +-50 mV (design-notes D42).
+     - ota bench: offset_mv sigma 7.2 to 1.25, 6.8 to 1.21, 7.5 to 1.31 mV
+       over 8 samples at tt, ss_cold, ff_hot (signoff sim, ota); thd_20k_mc at most 0.81% (H2 0.81%, sample 4, Q) over the samples with a figure, against 1.48% before (CI, commit d94b803)
+   * - R20
+     - ipd 189.9 nA at ff_hot, of it the detector 84.6 nA; its channels
+       had no enable.
+     - medium
+     - Channel sinks' gate line held at vss and a minimum-L enable under
+       each sink; power-down closes every switch. A switched supply for
+       the phase logic made ngspice stop at comparator edges and was
+       removed (design-notes D43).
+     - pd bench prints the current by block: ipd 140.6 and 139.6 nA at ff_hot, of it the detector 32.3 nA (CI, commit d94b803)
+   * - R21
+     - About 48 uA of the 82 uA at 200 kHz is fixed current (bias,
+       detector followers, VREF stage), not Itune.
+     - moderate
+     - None yet: it waits for a later change of the fixed currents; the
+       row idd_200k holds.
+     - idd_200k at tt: void in the CI run of commit d94b803, whose 200 kHz runs settled after their window opened (design-notes D44); 83.4 to 85.2 uA over the mismatch samples at tt
+   * - R22
+     - The spur row held by 1.9 dB: the supply's 1 MHz, sampled once a
+       cycle, beat the held amplitude by +-1.6%.
+     - medium
+     - Both reference channels on the maximum's phases, so the sampled
+       ripple cancels between hrefh and hrefl; an NMOS cascode and long
+       tail devices in the VREF stage (design-notes D40, D41). A second
+       ripple run with the beat at the loop's crossover is not in the
+       bench yet (D45).
+     - det bench ripple_err_pct 2.93 to 0.13% at tt; refh - refl ripple
+       1.39 to 0.41% pp (scratch); ripple bench: void in the CI run of commit d94b803, its spur window opened at 0.515 ms before the run had settled at 0.724 ms (D45); amplitude 199.5 mVpp with the ripple
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

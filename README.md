@@ -42,36 +42,41 @@ READY 32768 clocks later.
 
 Figures from the schematic (transistors, estimated wire loads; the
 detector is not drawn yet), from `signoff run signoff/quadsine.toml` in
-the clean-clone run of .ci/run at commit 8870210 unless a row names
-another run. The full table with every corner is
-written into build/signoff/quadsine/spec/table.md.
+the clean-clone run of .ci/run at commit d94b803 unless a row names
+another run. The full table with every corner is written into
+build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 199.5 | 195.9 | 203.6 |
-| amplitude at 200 kHz, mVpp | 184 to 216 | 199.9 | 194.1 | 203.4 |
-| THD at 20 kHz, % | at most 1.5 | 0.076 | 0.153 | 0.198 |
-| quadrature error at 20 kHz, deg | at most 3 | 0.011 | 0.0002 | 0.76 |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.26 | 0.44 | 0.42 |
-| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 2.9 / 4.4 | 0.8 / 3.2 | 1.5 / 4.0 |
-| supply current at 200 kHz, uA | at most 100 (tt) | 82.0 | | |
-| power-down current, nA | at most 200 | 4.81, 4.56 | 0.57, 0.34 | 189.9, 189.8 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -41.9 | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.00033 | 0.00021 | 0.50 |
-| f at VTUNE 1.0 V, kHz | at least 200 | 349 | 258 | 461 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | 197.8 | 203.3 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | void (settling) | void (stop) | void (settling) |
+| THD at 20 kHz, % | at most 1.5 | 0.070 | 0.117 | 0.183 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.017 | 0.006 | 0.74 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | 0.31 | 0.61 |
+| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 1.3 / 3.3 | 2.2 / void | 3.9 / 5.8 |
+| supply current at 200 kHz, uA | at most 100 (tt) | void (settling) | | |
+| power-down current, nA | at most 200 | 4.37, 3.12 | 0.69, 0.39 | 140.6, 139.6 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | void (window) | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.00052 | 0.00042 | 0.41 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 336 | 248 | 447 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 180.2 to 216.0 (sample 4 under; sample 5 void) | | |
-| THD / quadrature / settling at 20 kHz, 8 mismatch samples | 1.5% / 3 deg / 2 ms | at most 1.48% / 0.35 deg / 0.62 ms (sample 5 void) | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 179.9 to 216.04 (samples 4 and 3 outside) | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 197.2 to 207.5 (sample 3 no figure; samples 2 and 6 void) | | |
+| THD / quadrature / settling at 20 kHz, 8 mismatch samples | 1.5% / 3 deg / 2 ms | at most 0.81% / 0.37 deg / 0.82 ms (samples 2, 3, 6 as above) | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 198.8 to 208.3 (sample 3 void, settling) | | |
 
-"void": mismatch sample 5's trim trial stopped with 'timestep too small'
-(doc/design-notes.md, D37); its rerun and its final run finished
-(202.1 and 200.7 mVpp, THD 1.23%, 0.11 deg, 0.66 ms), but the sign-off
-voids a run whose output reports a stop, so those rows stay listed.
+"void (stop)": the run reported an ngspice stop ('timestep too small'),
+and the sign-off gives such a run no value even where its 40 ns rerun
+finished. "void (settling)": at 200 kHz the final runs settled 1 to 3 us
+after the 20-cycle window before the VREF step had opened. Both are in
+doc/design-notes.md (D44) and every such row is in signoff/pending.
+"void (window)": the ripple run's 41-period spur window opened at
+0.515 ms, before the run had settled (0.724 ms), so spur_dbc has no
+value (D45).
 
 The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
 periods after release (doc/wake_tt.png, from the osc20k final run at tt
-of the CI run of commit 8870210; `make main` remakes it):
+of the CI run of commit d94b803; `make plots` remakes it from the run
+that `make main` leaves):
 
 ![wake-up at tt](doc/wake_tt.png)
 
@@ -112,10 +117,10 @@ Things the benches do that a reader must know:
 - The ripple bench (50 mVpp of 1 MHz in series with VDD) stands for the
   logic's supply noise, since the clock is held in the transistor runs.
   Sampled once a cycle, 1 MHz aliases to a beat of the amplitude at
-  1 MHz - 50 f0, which falls wherever the trim leaves f0; a second run
-  puts the ripple at 50 f0 + f0/17.5, so the beat falls at the amplitude
-  loop's crossover. Each run prints spur_dbc and beat_pct (the
-  envelope's swing, +-%), and the row holds both.
+  1 MHz - 50 f0, which falls wherever the trim leaves f0. The run prints
+  spur_dbc and beat_pct (the envelope's swing, +-%). A second run with
+  the beat at the amplitude loop's crossover is not in the bench yet
+  (doc/design-notes.md, D45).
 - The pd bench reads the supply current of each block through a copy of
   taco and quadsine with a 0 V source in each block's supply
   (benches/supply_probe.py, made by `make all`).
@@ -135,9 +140,9 @@ Things the benches do that a reader must know:
   f over their last 6; the final run steps VREF 40 periods after release.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
-  .ci/run on 8 cores at commit 8870210 the whole run took 45 minutes
-  (the sign-off's spec check 2,676 s); an osc20k bench at tt took 69,724
-  accepted timepoints, the ripple bench 82,742.
+  .ci/run on 8 cores at commit d94b803 an osc20k bench at tt took
+  70,796 accepted timepoints and an osc200k bench 43,923; the whole run
+  was not timed to its end in this session.
 
 ## Layout of the repository
 

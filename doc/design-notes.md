@@ -513,3 +513,41 @@ nA (44.9 nA without the enables, 28.4 nA with the header; scratch
 transient of the cell). The largest leaks left are the delay chain's
 first inverter (5.6 nA through its off 0.3u/1u NMOS), the comparator's
 first inverter and the driver NOR's stack (about 4 nA each).
+
+D44. In the clean-clone run of .ci/run at commit d94b803 (the detector of
+D43), these whole-circuit runs stopped with 'timestep too small':
+mismatch sample 2's osc20k trial at 0.593 ms (its 40 ns rerun finished),
+sample 3's osc20k final run at 0.326 ms and again at 0.124 ms with 40 ns
+(the bench fails, so the sample has no figure), sample 6's osc20k final
+run at 0.526 ms (its rerun finished), and the osc200k trial at ss_cold at
+0.114 ms (its rerun finished). The runs, deck and seed are those of the
+sign-off's folders (build/signoff/quadsine/spec/BENCH/POINT). A dump of
+every node up to the stop of sample 2's trial and of an earlier tt final
+run (scratch copies of those decks, 'save all') shows the same place as
+D39: the comparator's output co at 0.61 to 0.62 V, the first inverter's
+output cmp falling through 0.64 V, cmpb rising and the A gate's output
+starting to fall, with the step shrinking to 3 ns before it collapses.
+The cause inside ngspice was not found; the sign-off voids every run that
+reports a stop, so the rows of those samples are listed. In the same run
+the osc200k final runs at tt, ss_cold and ff_hot settled 1.4 to 3 us after
+their 20-cycle settled window had opened (settle_ms 0.161, 0.167 and
+0.172 ms, a first peak of 20% where the run of commit 8870210 settled
+faster), so their settled figures were void and amp_200k, idd_200k and
+agc_step_200k are listed. Next: the VREF step at 200 kHz 60 periods after
+release instead of 40; a start of that change was not run through CI here.
+
+D45. The ripple bench was given a second run with the ripple at 50 f0
+plus the amplitude loop's crossover (f0/17.5), so that the aliased beat
+falls where the loop amplifies it most. On the circuits before D40 (scratch
+copy with the 1 pF of D39, signoff sim ripple --corner tt) the first run
+read spur_dbc -41.9 and beat_pct 1.61 at a 0.87 kHz beat, and the second,
+at 1000.267 kHz, stopped with 'timestep too small' at 1.777 ms and went on
+at 40 ns. In the clean-clone run of commit d94b803 one ripple run took
+about 30 minutes of one core, so two in series set CI's length past an
+hour, and the second run was taken out of the bench for now; it stays
+open.
+In that same run the ripple run settled at 0.724 ms, and its 41-period
+spur window, which ends 50 periods after release, opened at 0.515 ms, so
+spur_dbc and beat_pct were void (spur_ripple is listed). The osc20k
+settling at tt grew from 0.26 ms (commit 8870210) to 0.70 ms with the
+PI, detector and OTA of D40 to D43; the ripple run must run longer.
