@@ -1,11 +1,11 @@
 # quadsine: build everything from source, run the main job, run the tests.
 #   make main   set-up, build, the whole circuit at 20 kHz, typical corner
 #   make test   set-up, build, the measurements' and the sequencer's tests
-#   make all    build: the sequencer for d_cosim, its gate netlist, the pd bench's probed levels
-#   make plots  the datasheet's plots in doc/, from the osc20k run that make main leaves
-.PHONY: all setup rtl gates probe main plots test clean
+#   make all    build: the sequencer for d_cosim, its gate netlist, the pd bench's probed levels, the detector's layout
+#   make plots  the datasheet's plots in doc/: wake-up from the osc20k run that make main leaves, the detector's layout
+.PHONY: all setup rtl gates probe layout main plots test clean
 
-all: rtl gates probe
+all: rtl gates probe layout
 
 setup:
 	./scripts/setup.sh
@@ -22,6 +22,14 @@ probe: build/bench/quadsine_idd.sp
 build/bench/quadsine_idd.sp: benches/supply_probe.py circuits/taco.sp circuits/quadsine.sp circuits/*.sp
 	python3 benches/supply_probe.py $@ circuits/taco.sp circuits/quadsine.sp
 
+# the detector's GDS, from the kit's PCells
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+layout: build/layout/detector.gds
+
+build/layout/detector.gds: layout/detector.py circuits/detector.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/detector.py
+
 WAKE_RUN := build/signoff/quadsine.sim.osc20k/spec/osc20k/tt/final
 WAKE_TITLE := "osc20k final run, tt, schematic (signoff sim signoff/quadsine.toml osc20k --corner tt)"
 
@@ -30,8 +38,9 @@ main: setup all
 	mkdir -p build/plots
 	python3 doc/plot_wake.py $(WAKE_RUN) build/plots/wake_tt.png $(WAKE_TITLE)
 
-plots:
+plots: layout
 	python3 doc/plot_wake.py $(WAKE_RUN) doc/wake_tt.png $(WAKE_TITLE)
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/detector.gds doc/detector_layout.png
 
 test: setup all
 	python3 -m pytest -q tests

@@ -8,11 +8,12 @@ quadsine detpi: detector and PI on transistors, input Vpp at the integral path's
 .param f0=20k vpp=0.2 itune={it20 * f0 / 20k}
 .param amp={vpp / 2} gnode={6.283185307 * f0 * 10p}
 
-* supply, enables, reset for the first 5 us
+* supply, enabled from t = 0 (with EN low the operating point failed at
+* ss_cold and the fallback left V1 far from its .ic), reset for the first 5 us
 vdd vdd 0 {vdd}
-ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+ven en_src 0 {vdd}
 ren en_src en 1k
-venb enb_src 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+venb enb_src 0 0
 renb enb_src enb 1k
 vrst rst_src 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
 rrst rst_src rst 1k
@@ -66,7 +67,7 @@ ccmp cmp 0 5f
 * Three input amplitudes at each frequency, the drift over whole cycles
 * once the holds and the copies have settled, then the line through the
 * three points gives the Vpp of zero drift.
-* a 1e12 ohm shunt on every node: the channels' stack nodes are off both ways before EN
+* a 1e12 ohm shunt on every node, as in the det bench
 .option rshunt=1e12
 .control
 let ntp = 0

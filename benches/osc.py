@@ -26,16 +26,17 @@ RST_TRIAL = 66e-6         # RST's length in the trials
 # periods from release to the end of a trial (design notes D28, D38)
 TRIAL_SETTLED = {20e3: 16, 200e3: 24}
 # periods from release to the final run's VREF step: its 20-cycle settled
-# window must start after the slowest mismatch sample has settled (D38)
-STEP_AFTER = 40
-# largest step: a 100th of the period, at most 0.1 us (design notes D37)
+# window must start after the slowest mismatch sample has settled (D38, D44)
+STEP_AFTER = {20e3: 40, 200e3: 60}
+# largest step: a 200th of the period, at most 0.1 us (design notes D37, D46)
 TMAX_CAP = 0.1e-6
+TMAX_PER_PERIOD = 200
 TRIAL_READ = 6            # periods at its end that give f
-SPUR_PERIODS = 50         # periods from release to the end of the ripple run
+SPUR_PERIODS = 60         # periods from release to the end of the ripple run (D45)
 TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1%
 # largest step of the rerun of a transient that stopped on 'Timestep too
-# small' at expvi's Q1 (design notes D32, D35, D37)
-RETRY_TMAX = (0.04e-6,)
+# small': the first of these below the run's own (design notes D35, D46)
+RETRY_TMAX = (0.04e-6, 0.0125e-6)
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -114,8 +115,8 @@ def stopped_at_small_step(log_text):
 def run(run_dir, name, params, trial=False):
     """One ngspice run in its own folder; returns the folder and its accepted
     timepoints. A transient that stops on 'Timestep too small' is run again
-    with a smaller largest step, at most len(RETRY_TMAX) times, and says so."""
-    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]]
+    once with a smaller largest step, and says so."""
+    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]][:1]
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     stopped = 0
@@ -172,9 +173,9 @@ def times(f_target):
     period = 1.0 / f_target
     t_en = 10e-6
     t_rel = t_en + RST_LEN
-    t_step = t_rel + STEP_AFTER * period
+    t_step = t_rel + STEP_AFTER[f_target] * period
     t_stop = t_step + 15 * period
-    return t_en, t_rel, t_step, t_stop, min(period / 100, TMAX_CAP)
+    return t_en, t_rel, t_step, t_stop, min(period / TMAX_PER_PERIOD, TMAX_CAP)
 
 
 def osc(args):

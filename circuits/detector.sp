@@ -97,10 +97,6 @@ xchnn vdd vss en nbs f1n hminn sb sbb sa sab det_chan
 xchrh vdd vss en nbs frh hrefh sa sab sb sbb det_chan
 xchrl vdd vss en nbs frl hrefl sa sab sb sbb det_chan
 
-* estimated wire load, follower outputs to the channels
-cwf1 f1p vss 10f
-cwf2 f1n vss 10f
-
 .ends detector
 
 .subckt det_chan vdd vss en nb in out t tb c cb

@@ -8,8 +8,9 @@ xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * selft=0 on every HBT: with self-heating the operating point met NaN.
 xq1 ibexp ibf vss vss npn13G2 Nx=8 selft=0
 
-* compensation, dominant pole at Q1's collector
-xcc ibexp vss cap_cmim w=18u l=18u
+* compensation, dominant pole at Q1's collector; 1 pF, since 0.5 pF left
+* 40 deg at ff_hot with VTUNE low
+xcc ibexp vss cap_cmim w=25.5u l=25.5u
 
 * level shift, Vce1 = Vbe - Vsg + Vgs; 0.5u/4u so that Q1's collector
 * sits above its base (~0.79V at ss_cold against 0.67V)

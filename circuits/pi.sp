@@ -54,6 +54,10 @@ xib12 ib11 eb vss vss sg13_lv_nmos w=1.2u l=31.2u ng=1 as=0.41p ad=0.41p ps=3.08
 xcpi vi w cap_cmim w=81.6u l=81.6u
 * estimated MIM bottom-plate parasitic
 cpw w vss 0.1p
+* plate caps to vss, 0.3 pF each: the plates' common-mode loop crosses near
+* 150 kHz at the Itune of 200 kHz and kept 24 deg without them
+xcpv vi vss cap_cmim w=14.1u l=14.1u
+xcpw w vss cap_cmim w=14.1u l=14.1u
 
 * common-mode sources, matched 1/64 copies of gcm, 144 um2 a side
 xcse sc enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -53,6 +53,22 @@ def test_a_stopped_run_is_rerun_with_smaller_steps(tmp_path, monkeypatch, capsys
     assert (folder / "ngspice.stopped1.log").is_file() and not (folder / "ngspice.stopped2.log").exists()
 
 
+def test_a_200khz_run_is_rerun_below_its_own_step(tmp_path, monkeypatch, capsys):
+    setup_fake(tmp_path, monkeypatch, limit=0.02e-6)
+    folder, count = osc.run(tmp_path, "final", {"tmax": 0.025e-6})
+    out = capsys.readouterr().out
+    assert out.count("rerun with tmax") == 1
+    assert "tmax = 12 ns" in out or "tmax = 13 ns" in out
+    assert count == 1000 + 300
+
+
+def test_a_run_stopped_twice_fails(tmp_path, monkeypatch, capsys):
+    setup_fake(tmp_path, monkeypatch, limit=0.01e-6)
+    with pytest.raises(SystemExit):
+        osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
+    assert capsys.readouterr().out.count("rerun with tmax") == 1
+
+
 def test_a_run_that_passes_at_once_is_not_rerun(tmp_path, monkeypatch, capsys):
     setup_fake(tmp_path, monkeypatch, limit=1.0)
     _, count = osc.run(tmp_path, "trial1", {"tmax": 0.5e-6}, trial=True)

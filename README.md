@@ -117,10 +117,11 @@ Things the benches do that a reader must know:
 - The ripple bench (50 mVpp of 1 MHz in series with VDD) stands for the
   logic's supply noise, since the clock is held in the transistor runs.
   Sampled once a cycle, 1 MHz aliases to a beat of the amplitude at
-  1 MHz - 50 f0, which falls wherever the trim leaves f0. The run prints
-  spur_dbc and beat_pct (the envelope's swing, +-%). A second run with
-  the beat at the amplitude loop's crossover is not in the bench yet
-  (doc/design-notes.md, D45).
+  1 MHz - 50 f0, which falls wherever the trim leaves f0. The run ends 60
+  periods after release and prints spur_dbc and beat_pct (the envelope's
+  swing, +-%) over its last 41 periods. A second run with the beat at the
+  amplitude loop's crossover is not in the bench (doc/design-notes.md,
+  D45).
 - The pd bench reads the supply current of each block through a copy of
   taco and quadsine with a 0 V source in each block's supply
   (benches/supply_probe.py, made by `make all`).
@@ -129,15 +130,17 @@ Things the benches do that a reader must know:
   without d_cosim (benches/seq_trial.sp), with the same transistors as
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
-- The largest step is a 100th of the period and at most 0.1 us: with
-  0.5 us, ngspice stopped with 'timestep too small' in 11 of 16 scratch
-  runs of the first 100 us (doc/design-notes.md, D37), and 6 of 16 with
-  the 1 pF on Q1's base line (D39). Every stop seen falls on a logic
-  transition; logic behind a supply header made them frequent (D6, D43). A transient that
-  still stops is run again with a largest step of 40 ns; the bench prints
-  each stop, and the sign-off takes such a run as giving no value.
+- Every simulation runs with gear, reltol 1e-4 and abstol 1e-11 (10 pA).
+  With ngspice's default abstol the whole-circuit runs stopped with
+  'timestep too small' at the detector's comparator edges (D44, D46).
+  The largest step is a 200th of the period and at most 0.1 us: with
+  0.5 us at 20 kHz, or 50 ns at 200 kHz, runs still stopped (D37, D46).
+  A transient that stops is run again once, with a largest step of 40 ns
+  (12.5 ns at 200 kHz); the bench prints each stop, and the sign-off takes
+  such a run as giving no value.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
-  f over their last 6; the final run steps VREF 40 periods after release.
+  f over their last 6; the final run steps VREF 40 periods after release
+  at 20 kHz and 60 at 200 kHz.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
   .ci/run on 8 cores at commit d94b803 an osc20k bench at tt took

@@ -112,9 +112,23 @@ A = cmp and d, B = not cmp and not d. The maximum and both references
 track on A and copy on B, and the minimum the other way, so the supply's
 ripple sampled into hrefh and hrefl cancels as it does between hmaxp and
 hmaxn. RST closes every switch, so the PI reads a held Vpp of zero at
-release. The phase logic runs on a supply switched off in power-down; the
-comparator and its two output inverters stay on vdd. In power-down the
-sinks' gate line is held at vss and every switch is closed.
+release. The phase logic stays on vdd, and its switch drivers take enb
+as a third input. In power-down the sinks' gate line is held at vss, a
+minimum-length enable under each channel's sink opens, and every switch
+is closed.
+
+The detector is drawn by layout/detector.py from the kit's PCells (161 x
+122 um with its guard ring, doc/detector_layout.png). The devices sit in
+rows: sinks, channel followers with the bias and the comparator, input
+followers (each in its own well tied to its source), then an NMOS and a
+PMOS row of switches with their drivers. The comparator's pair is one
+six-finger device, dummy, xcn, xcp, xcp, xcn, dummy. The twelve 0.5 pF
+holds form three common-centroid quads (maxima, minima, references),
+each channel's two holds on a diagonal. The hold-node tracks lie next to
+the devices, away from the input and output tracks, to keep coupling off
+the holds (D49). Extracted (capacitance only), the held Vpp is within
+0.55%, 0.33% and 1.44% of the input's at tt, ss_cold and ff_hot
+(`signoff run signoff/detector.toml`, det bench).
 
 ## pi
 

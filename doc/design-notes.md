@@ -551,3 +551,82 @@ spur window, which ends 50 periods after release, opened at 0.515 ms, so
 spur_dbc and beat_pct were void (spur_ripple is listed). The osc20k
 settling at tt grew from 0.26 ms (commit 8870210) to 0.70 ms with the
 PI, detector and OTA of D40 to D43; the ripple run must run longer.
+
+D46. The stop at the detector's comparator edges (D44) went away at 20
+kHz with abstol = 1e-11 in every simulation (it was ngspice's default,
+1e-12). Three decks of the clean-clone run of commit d94b803 were rerun
+as scratch copies with the largest step at 0.1 us: mismatch sample 2's
+trim trial, sample 3's final run and sample 6's final run stopped
+exactly where CI stopped them (0.593, 0.326 and 0.526 ms), and with
+abstol = 1e-11 all three finished (1e-10 too, on sample 3). Then
+signoff sim osc20k --corner tt --samples 8 (schematic detector, scratch
+tree) ran all 16 trials and final runs with no stop, and every sample
+met amp, THD, quadrature and settling (196.2 to 207.5 mVpp, THD at most
+0.81%, at most 0.37 deg, settled in 0.32 to 0.82 ms). With the largest
+step at 0.5 us, four of the same trials still stopped with abstol =
+1e-11 (samples 1 to 4, at 0.22 to 0.54 ms), so 20 kHz keeps the 0.1 us
+cap. At 200 kHz (largest step 50 ns, a 100th of the period) the ss_cold
+final run stopped at 0.1175 ms with abstol = 1e-11 and at the same
+timepoint with 1e-10; gmin = 1e-11 stopped it at EN; a largest step of
+25 ns let it finish (scratch copies of signoff sim osc200k --corner
+ss_cold). The benches now take a 200th of the period, at most 0.1 us,
+which changes nothing at 20 kHz and cost about 5% more time per
+simulated us at 200 kHz on that deck. abstol = 1e-11 is 10 pA against
+the 6.8 nA of Itune at 2 kHz and the 100 nA of the power-down current.
+The stop's cause inside ngspice is still not known.
+
+D47. The detector-and-PI bench read -229% and +650% at ss_cold because
+its operating point with EN low did not converge (gmin and source
+stepping both failed), and ngspice's transient fallback left the
+integrator nodes near 0 V instead of at their .ic, so V1 drifted up from
+0.01 V with the 0.49 ms time constant of the node capacitance and the
+OTA's output resistance while the detector tracked it. The bench now
+starts enabled, with RST high for its first 5 us: the operating point
+then converges by gmin stepping and V1 starts at its .ic. It reads
+-1.54% and -1.66% at 20 and 200 kHz at ss_cold (signoff sim detpi
+--corner ss_cold, scratch tree).
+
+D48. At 200 kHz the final run's VREF step now comes 60 periods after
+release (was 40), so that its 20-cycle settled window opens 0.28 ms
+after EN, past the 0.16 to 0.18 ms in which the corners settled (D44).
+The ripple run now ends 60 periods after release (was 50), so that its
+41-period spur window opens at 1.03 ms, past the 0.72 ms of settling at
+tt: it read spur_dbc -46.5 and beat_pct 0.95 with 199.2 mVpp at 19.97
+kHz, its final run 82,390 accepted timepoints in 1,061 s (signoff sim
+ripple --corner tt, schematic detector, scratch tree).
+
+D49. The drawn detector (layout/detector.py) read 1.95% at ff_hot in
+det_vpp_err in its first clean version, against 1.27% on the schematic.
+Removing the extracted capacitors group by group traced it to about 2.6
+fF per channel between each track switch's input and its hold node,
+where their tracks ran side by side. The tracks were reordered so that
+the hold-node tracks lie next to the devices, and the input wire moved
+0.8 um aside on Metal1: that coupling is now about 0.5 fF, and the
+extracted detector reads 0.55%, 0.33% and 1.44% at tt, ss_cold and
+ff_hot with zero DRC errors and an LVS match (signoff run
+signoff/detector.toml, scratch tree). The whole-circuit benches keep the
+detector's schematic, now without its estimated wire loads, which LVS
+refuses as ideal elements: with the extracted detector (831 fF of wiring)
+an osc20k trim trial took 18,579 accepted timepoints in 337 s against
+about 15,000 in 150 s on the schematic (signoff run
+signoff/quadsine.toml, 8 jobs, scratch tree), which would set CI's length
+near two hours.
+
+D50. The loops bench (benches/loops.sp, Tian's double injection at a
+break in a private copy of each cell, checked against a twin built of the
+cells) found two loops under 45 deg: the PI plates' common-mode loop at
+the Itune of 200 kHz (24.3, 25.6 and 31.4 deg at tt, ss_cold and ff_hot,
+crossing near 150 kHz, with only about 0.1 pF of common-mode capacitance
+on the plates and the lag of the eight-high qa/qb copies), and the
+converter's loop at ff_hot with VTUNE low (39.6 deg at 0.1 V, 39.7 deg at
+the 2 kHz VTUNE, where the 100 kOhm divider leaves the base follower about
+1.3 uA). Fixes: 0.3 pF cap_cmim from each plate to vss (ki about 1.5%
+lower) and the converter's compensation doubled to 1 pF. With both, the
+least margins read 59.4, 63.7 and 55.4 deg at tt, ss_cold and ff_hot,
+the OTAs' CMFB at the Itune of 200 kHz being the least
+(signoff sim loops at each corner, scratch tree). The bias cell's loop is
+positive feedback with a gain of -7.7 to -8.5 dB and no unity crossing,
+and the converter's loop is off at VTUNE 0.1 V at tt and ss_cold (the
+divider cuts the follower off); the bench prints no margin for either.
+The PI bench then read its null within -1.55 to +0.38% at the three
+corners and three currents.
