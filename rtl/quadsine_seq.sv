@@ -1,35 +1,7 @@
 `timescale 1ns/1ps
-// quadsine_seq: wake-up sequencer of the quadrature sine source.
-//
-// Holds the PI integrator in reset (rst = 1) for N_RST clocks once the
-// enable is synchronised, then releases it, and raises READY N_READY
-// clocks later, when the amplitude loop has settled at the slowest
-// corner (2 kHz, ss_cold: 33 ms at 1 MHz with the default N_READY).
-//
-// en_int = EN and bias_ok, asynchronous. en_int low clears every flop at
-// once (active-low asynchronous clear, no clock needed): rst = 1,
-// ready = 0. So a supply ramp with EN tied high starts from the clear
-// state, held by bias_ok until the bias is up.
-//
-// Exact count. Number the rising edges of clk after en_int rises 1, 2,
-// 3, ... (edge 1 is the first one that finds en_int high for at least the
-// flop's recovery time; if en_int rises inside that window, edge 2 may
-// take its role and every count below moves one edge later).
-//   edge 1                     sync1 rises (first synchroniser flop)
-//   edge 2                     sync2 rises (synchronised enable)
-//   edge N_RST + 2             rst falls           (66 with N_RST = 64)
-//   edge N_RST + N_READY + 2   ready rises         (32834 with defaults)
-// At 1 MHz rst falls 65 to 66 us after en_int rises, READY 32.833 to
-// 32.834 ms after it. rst is high for exactly N_RST clock periods after
-// the synchroniser output rises. After READY the counter stops (no wrap);
-// nothing changes until en_int falls.
-//
-// Flops: sync1, sync2, run, ready and the W-bit counter cnt, W =
-// clog2(max(N_RST, N_READY)): 15 bits for the defaults, 19 flops in all.
-// rst is the inverse of run, so every flop has a clear, none a set.
 module quadsine_seq #(
     parameter int N_RST   = 64,     // clocks of integrator reset
-    parameter int N_READY = 32768   // clocks from rst falling to READY
+    parameter int N_READY = 32768   // clocks from rst falling to ready
 ) (
     input  logic clk,
     input  logic en_int,   // asynchronous; low clears everything

@@ -1,32 +1,4 @@
 `timescale 1ns/1ps
-// tb_seq_reset: self-checking bench of quadsine_seq (Icarus, -g2012).
-//
-// A 1 MHz clock runs all the time (EN tied high lets it through the pin
-// gate even while bias_ok is low). en_int = EN and bias_ok, as in the
-// macro. The bench keeps its own count of rising clock edges since
-// en_int last rose and, at every falling clock edge once en_int has been
-// low, compares rst and ready with what that count says:
-//   en_int low                     rst = 1, ready = 0
-//   edges <  N_RST + 2             rst = 1
-//   edges >= N_RST + N_READY + 2   ready = 1
-// Any x or z on rst or ready at such a sample counts in unknown_outputs.
-// Each fall of en_int is checked 1 ns later, well before the next clock
-// edge: rst = 1 and ready = 0 at once (asynchronous clear).
-//
-// Sequence: supply ramp with EN high (bias_ok unknown, then low at
-// 100 ns, or low from the start with LOW_AT_START; high some microseconds
-// later; with +random_init every flop starts from a seeded random value);
-// outputs cleared at 101 ns, before the first clock edge (500 ns); the
-// full count and as many clocks again (no wrap); EN falls after READY;
-// bias_ok falls inside the reset count; EN falls inside the settling
-// count; a 2 ns glitch on en_int just after the synchroniser starts; the
-// full count once more.
-//
-// Plusargs: +seed=N (default 1), +random_init. Parameters N_RST,
-// N_READY and LOW_AT_START are set with iverilog -P. Prints
-// rst_fall_edge and ready_rise_edge for each completed count, then
-// unknown_outputs, failures and bench_end. The watchdog counts clock
-// periods of simulated time.
 module tb_seq_reset;
 
     parameter int N_RST   = 64;
@@ -53,9 +25,7 @@ module tb_seq_reset;
 
     always #(T / 2) clk = ~clk;
 
-    // ---------------------------------------------------------------
-    // Reference count and checks
-    // ---------------------------------------------------------------
+    // reference count and checks
     int      seed;
     int      failures        = 0;
     int      unknown_outputs = 0;
@@ -134,9 +104,7 @@ module tb_seq_reset;
         end
     end
 
-    // ---------------------------------------------------------------
-    // Stimulus helpers
-    // ---------------------------------------------------------------
+    // stimulus helpers
     // A random instant inside the next clock period, at least 0.15 T from
     // either edge, so that en_int never meets a clock edge.
     task automatic to_mid_period();

@@ -164,3 +164,29 @@ power-down. The sequencer runs on vddl behind a PMOS header that is off in
 power-down, and its clear holds until vddl is up. In transient benches the
 sequencer is its RTL in d_cosim (circuits/seq_logic_cosim.sp); in the
 power-down bench it is its gate netlist of the kit's standard cells.
+
+The sequencer (rtl/quadsine_seq.sv) has 19 flops: a two-flop
+synchroniser of EN_INT, a run flag, READY and a 15-bit counter shared by
+both phases. EN_INT low clears every flop at once, so RST = 1 and
+READY = 0 with no clock. Counting the rising CLK edges after EN_INT rises
+from 1 (edge 1 is the first that finds EN_INT high for the flop's
+recovery time; a release inside that window moves every count one edge
+later):
+
+| edge | event |
+|---|---|
+| 1 | first synchroniser flop rises |
+| 2 | synchronised enable |
+| N_RST + 2 (66) | RST falls |
+| N_RST + N_READY + 2 (32834) | READY rises |
+
+At 1 MHz RST falls 65 to 66 us after EN_INT rises and READY 32.833 to
+32.834 ms after it. The counter then stops, with no wrap, until EN_INT
+falls. The first flop's D is tied high, so a late release can only make
+it metastable, and the second flop gives it a full period to resolve.
+The reset bench (tb/tb_seq_reset.sv, Icarus) keeps its own edge count
+and checks RST and READY at every falling edge, each asynchronous clear
+1 ns after EN_INT falls, and any unknown output; it runs a supply ramp
+with EN high, the full count twice, EN and bias_ok falling inside each
+phase and a 2 ns glitch on EN_INT.
+

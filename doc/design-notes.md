@@ -630,3 +630,64 @@ and the converter's loop is off at VTUNE 0.1 V at tt and ss_cold (the
 divider cuts the follower off); the bench prints no margin for either.
 The PI bench then read its null within -1.55 to +0.38% at the three
 corners and three currents.
+
+D51. Crossings of the ranges, each block's shortest bench, run once
+outside CI on the circuits of commit 884c294 (signoff sim with a scratch
+copy of each configuration that adds four corners): ss_cold_hv (ss,
+wcs, -20 C, 1.32 V), ff_hot_lv (ff, bcs, 85 C, 1.08 V), ff_pwcs (ff MOS,
+res and cap wcs, 27 C, 1.2 V) and ss_pbcs (ss MOS, res and cap bcs, 27 C,
+1.2 V). Figures in that order:
+
+| bench | figure | ss_cold_hv | ff_hot_lv | ff_pwcs | ss_pbcs |
+|---|---|---|---|---|---|
+| pi | null_err_pct, worst of 2, 20, 200 kHz | -0.91 | -0.13 | -0.16 | -1.06 |
+| ota | gm_itune_dev_pct | 1.63 | 0.75 | 1.76 | 1.30 |
+| ota | gm_chord_100mv | 1.000 | 1.020 | 1.019 | 1.011 |
+| ota | gm_go | 35.8 | 26.8 | 45.1 | 34.9 |
+| ota | tail_margin_mv | 314 | 141 | 203 | 234 |
+| expvi | vce_min_mv | 765 | 573 | 712 | 647 |
+| expvi | VTUNE for 2 / 200 kHz, V | 0.474 / 0.940 | 0.154 / 0.823 | 0.343 / 0.899 | 0.326 / 0.883 |
+| bias_start | t_us, worst case | 0.07 | 0.28 | 0.09 | 0.10 |
+| loops | least pm_deg | 59.9 | 58.9 | 61.4 | 57.7 |
+| pd | ipd_na, worst ramp | 0.99 | 119.3 | 16.1 | 1.38 |
+| det (extracted) | vpp_err_pct | 0.50 | 0.71 | 0.69 | 0.45 |
+
+Every row is met at the crossings except ota_gm_go at ff_hot_lv: 26.8
+against 30, and 27.7 with the bench's common mode at 0.30 V, where taco's
+replica puts it at ff and 85 C (the bench holds 0.40 V). The OTA's
+output conductance rises at 85 C with the low supply's headroom; it is
+listed, not mended. lossctl has no bench of its own, and the detpi bench
+reads its common mode and Itune from the supply, so neither ran at the
+crossings.
+
+D52. The clean-clone run of .ci/run at commit 884c294 (abstol 1e-11,
+8 cores) took 52 minutes and met every row but passive_area and the
+model's, including every mismatch sample at 20 and 200 kHz, the three
+corners at 200 kHz, spur_ripple and loop_pm, except two runs that
+stopped with 'timestep too small' just after EN: the osc20k final run
+at ss_cold at 12.5 us (a clock edge 2.5 us after EN) and mismatch sample
+2's osc200k trim trial at 10.08 us (EN's edge). Scratch copies of both
+decks stop at the same timepoint with itl4 = 100 and with trtol = 7, and
+run on past it with abstol = 1e-10, reltol = 1e-3, vntol = 1e-5, rshunt =
+1e10 or method = trap, each of which moves the whole trajectory. Every
+simulation now runs with abstol = 1e-10: 100 pA is 0.15% of the Itune of
+20 kHz and 0.025% of Q1's 0.4 uA, and it bounds only the device current
+test of Newton's iteration.
+
+D53. The real-number model (model/quadsine_model.sv) takes its
+parameters from block runs at the bench's corner (benches/model.py): Gm
+per Itune from an ota run, the node capacitance from a taco .ac run and
+the pins' loads, the loop's own loss from taco driven in quadrature
+(0.0219 of Gm, where the OTA's output conductance and excess phase gave
+0.0162 and a 20% error in settling), lossctl's steering as a tanh fit,
+the PI's small-signal gains with cubic terms from its reset point and
+ramp, and the detector's delay and gain from a short transient. At tt it
+settles in 0.694 ms against the transistors' 0.698 ms (settle_err_pct
+0.62; signoff sim signoff/quadsine.toml model --corner tt, scratch tree,
+commit 884c294 circuits); the envelope reads 84.7, 155, 212 and 203.8
+mVpp at 0.15, 0.25, 0.45 and 1.0 ms against 84.7, 167, 217 and 203.4.
+The sequencer's bench around it (tb/tb_seq_model.sv) runs the model with
+ss_cold parameters at the Itune of 2 kHz (tests/cases/
+model_params_ss_cold_2k.txt, written by the model bench) at a 5 us step:
+RST falls on edge 66, READY rises on edge 32834, and the amplitude has
+been within 5% since 2.8 ms.
