@@ -35,7 +35,7 @@ cok bias_ok vss 20f
 
 .save i(vmdet) i(vmpi) i(vmcm) i(vmexp) i(vmf) v(bias_ok) v(vdd)
 
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=1
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1
 .control
 * the EN step comes at 5 us on the flat supply, the ramps have EN tied high.
 * A ramp's time counts from the end of the ramp, where the supply reaches

@@ -54,7 +54,7 @@ ch6 hrefl vss 0.15p
 ccmp cmp vss 5f
 
 * a 1e12 ohm shunt on every node: the channels' stack nodes are off both ways before EN
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1 rshunt=1e12
 .control
 tran 5n 160u 0 5n
 let v1 = v(v1p) - v(v1n)

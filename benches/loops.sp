@@ -37,7 +37,7 @@ quadsine loops: loop gain and phase margin of every local feedback amplifier, .a
 * With a mismatch sample the copies draw other devices than the cells, so
 * this guard holds for the nominal sample only (loop_pm has no samples).
 
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=1
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1
 
 * Itune for 20 kHz per corner, read off the supply as in the detpi bench;
 * fk scales it to the Itune of fk kHz

@@ -36,7 +36,7 @@ cl3 outq_p vss 0.5p
 cl4 outq_n vss 0.5p
 cl5 ready vss 10f
 
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=1
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1
 .control
 * fast ramp, 300 us flat, mean over the last 10 clock periods
 tran 1u 320u

@@ -35,7 +35,7 @@ cl3 outq_p vss 0.5p
 cl4 outq_n vss 0.5p
 cl5 ready vss 10f
 
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-4 abstol=1e-11 trtol=1 rshunt=1e12
 .control
 set wr_singlescale
 save v(outi_p) v(outi_n) v(outq_p) v(outq_n) i(vdd) v(xdut.cmp) v(xdut.rst_a) v(xdut.ibexp) v(xdut.xexp.c2) v(xdut.vctl) v(xdut.vbal) v(xdut.en_int) v(ready) v(vdd) v(clk)

@@ -130,10 +130,11 @@ Things the benches do that a reader must know:
   without d_cosim (benches/seq_trial.sp), with the same transistors as
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
-- Every simulation runs with gear, reltol 1e-4 and abstol 1e-10 (100 pA).
+- Every simulation runs with gear, reltol 1e-4 and abstol 1e-11 (10 pA).
   With ngspice's default abstol the whole-circuit runs stopped with
-  'timestep too small' at the detector's comparator edges, and with 1e-11
-  still twice just after EN (D44, D46, D52).
+  'timestep too small' at the detector's comparator edges; with 1e-11
+  two of about 50 runs still stop just after EN, and with 1e-10 nearly
+  every run stopped (D44, D46, D52).
   The largest step is a 200th of the period and at most 0.1 us: with
   0.5 us at 20 kHz, or 50 ns at 200 kHz, runs still stopped (D37, D46).
   A transient that stops is run again once, with a largest step of 40 ns

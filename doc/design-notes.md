@@ -669,10 +669,14 @@ at ss_cold at 12.5 us (a clock edge 2.5 us after EN) and mismatch sample
 2's osc200k trim trial at 10.08 us (EN's edge). Scratch copies of both
 decks stop at the same timepoint with itl4 = 100 and with trtol = 7, and
 run on past it with abstol = 1e-10, reltol = 1e-3, vntol = 1e-5, rshunt =
-1e10 or method = trap, each of which moves the whole trajectory. Every
-simulation now runs with abstol = 1e-10: 100 pA is 0.15% of the Itune of
-20 kHz and 0.025% of Q1's 0.4 uA, and it bounds only the device current
-test of Newton's iteration.
+1e10 or method = trap, each of which moves the whole trajectory. With
+abstol = 1e-10 in every simulation, the next clean-clone run (commit
+6597181, stopped after 20 minutes) had every osc20k bench report a stop,
+trials and final runs from 0.12 to 0.68 ms, so abstol is back at 1e-11.
+A grid of breakpoints every 20 ns for the first 21 us after EN let the
+200 kHz trial pass its stop but moved the ss_cold final run's stop to
+44.5 us, at about 20,000 more accepted timepoints a run, so it was not
+kept. The two runs stay void, and their rows are listed.
 
 D53. The real-number model (model/quadsine_model.sv) takes its
 parameters from block runs at the bench's corner (benches/model.py): Gm
