@@ -40,42 +40,47 @@ READY 32768 clocks later.
 
 ## Results
 
-Figures from the schematic (transistors, estimated wire loads; the
-detector is not drawn yet), from `signoff run signoff/quadsine.toml` in
-the clean-clone run of .ci/run at commit d94b803 unless a row names
-another run. The full table with every corner is written into
-build/signoff/quadsine/spec/table.md.
+Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
+of .ci/run at commit c885d38, on the schematic (transistors; the
+detector's schematic without wire loads inside the whole circuit), the
+model row from the real-number model. The full table with every corner
+is written into build/signoff/quadsine/spec/table.md. The drawn detector
+alone passes its own sign-off (`signoff run signoff/detector.toml`: zero
+DRC errors, an LVS match, held Vpp within 0.55, 0.33 and 1.44% of the
+input's at tt, ss_cold and ff_hot, extracted).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | 197.8 | 203.3 |
-| amplitude at 200 kHz, mVpp | 184 to 216 | void (settling) | void (stop) | void (settling) |
-| THD at 20 kHz, % | at most 1.5 | 0.070 | 0.117 | 0.183 |
-| quadrature error at 20 kHz, deg | at most 3 | 0.017 | 0.006 | 0.74 |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | 0.31 | 0.61 |
-| overshoot after a 5% VREF step, 20 / 200 kHz, % | at most 20 | 1.3 / 3.3 | 2.2 / void | 3.9 / 5.8 |
-| supply current at 200 kHz, uA | at most 100 (tt) | void (settling) | | |
-| power-down current, nA | at most 200 | 4.37, 3.12 | 0.69, 0.39 | 140.6, 139.6 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | void (window) | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.00052 | 0.00042 | 0.41 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | void (stop) | 203.3 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 199.7 | 195.7 | 203.2 |
+| THD at 20 kHz, % | at most 1.5 | 0.070 | void (stop) | 0.183 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.018 | void (stop) | 0.74 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | void (stop) | 0.61 |
+| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | void (stop) | 4.1 |
+| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.3 | 5.5 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 83.9 | | |
+| power-down current, nA | at most 200 | 4.38 | 0.69 | 140.67 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.3 | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.000512 | 0.000422 | 0.409 |
 | f at VTUNE 1.0 V, kHz | at least 200 | 336 | 248 | 447 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 197.2 to 207.5 (sample 3 no figure; samples 2 and 6 void) | | |
-| THD / quadrature / settling at 20 kHz, 8 mismatch samples | 1.5% / 3 deg / 2 ms | at most 0.81% / 0.37 deg / 0.82 ms (samples 2, 3, 6 as above) | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 198.8 to 208.3 (sample 3 void, settling) | | |
+| least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
+| bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
+| model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.62 to 0.81 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.4 to 204.3 (sample 2 void, stop) | | |
 
 "void (stop)": the run reported an ngspice stop ('timestep too small'),
-and the sign-off gives such a run no value even where its 40 ns rerun
-finished. "void (settling)": at 200 kHz the final runs settled 1 to 3 us
-after the 20-cycle window before the VREF step had opened. Both are in
-doc/design-notes.md (D44) and every such row is in signoff/pending.
-"void (window)": the ripple run's 41-period spur window opened at
-0.515 ms, before the run had settled (0.724 ms), so spur_dbc has no
-value (D45).
+and the sign-off gives such a run no value even where its rerun at a
+smaller step finished (doc/design-notes.md, D52); those rows are in
+signoff/pending. The CI run took 41 minutes on 8 cores.
 
 The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
 periods after release (doc/wake_tt.png, from the osc20k final run at tt
-of the CI run of commit d94b803; `make plots` remakes it from the run
+of the CI run of commit c885d38; `make plots` remakes it from the run
 that `make main` leaves):
 
 ![wake-up at tt](doc/wake_tt.png)
@@ -145,9 +150,9 @@ Things the benches do that a reader must know:
   at 20 kHz and 60 at 200 kHz.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
-  .ci/run on 8 cores at commit d94b803 an osc20k bench at tt took
-  70,796 accepted timepoints and an osc200k bench 43,923; the whole run
-  was not timed to its end in this session.
+  .ci/run on 8 cores at commit c885d38 an osc20k bench at tt took 70,743
+  accepted timepoints and an osc200k bench 62,796; the whole run took 41
+  minutes.
 
 ## Layout of the repository
 

@@ -1,4 +1,4 @@
-# quadsine datasheet (schematic)
+# quadsine datasheet
 
 Amplitude-regulated quadrature sine source, IHP SG13G2. Every figure below
 names its run and comes from the schematic (transistors, estimated wire
@@ -23,33 +23,50 @@ inputs through the benches' source impedances (benches/quadsine_tb.sp).
 
 ## Parameters
 
-Schematic figures from `signoff run signoff/quadsine.toml` (clean-clone
-run of .ci/run, commit d94b803) at each corner where a row holds at every
-corner; a row that is not met at a corner says so. The sign-off's table
-with every corner is build/signoff/quadsine/spec/table.md.
+Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
+of .ci/run at commit c885d38, on the schematic, except the model row
+(real-number model against the transistors). "void (stop)" marks a run
+that reported an ngspice stop and so has no value (design notes D52).
+The sign-off's table with every corner is
+build/signoff/quadsine/spec/table.md.
 
-| parameter | limit | figure | corners |
-|---|---|---|---|
-| differential amplitude, 20 kHz | 184 to 216 mVpp | 200.4 (tt), 197.8 (ss_cold), 203.3 (ff_hot) | all |
-| differential amplitude, 200 kHz | 184 to 216 mVpp | no counted figure: the runs settled after their window opened (tt, ff_hot) or reported an ngspice stop (ss_cold); 198.8 to 208.3 over 7 mismatch samples | all |
-| THD, 20 kHz | at most 1.5% | 0.070 (tt), 0.117 (ss_cold), 0.183 (ff_hot); at most 0.81% over the mismatch samples with a figure | all |
-| quadrature error, 20 kHz | at most 3 deg | 0.017 (tt), 0.006 (ss_cold), 0.74 (ff_hot) | all |
-| EN to within 5% of the final amplitude, 20 kHz | at most 2 ms | 0.70 (tt), 0.31 (ss_cold), 0.61 (ff_hot) | all |
-| supply current, 20 kHz | | 55.0 (tt), 43.9 (ss_cold), 71.8 (ff_hot) uA | osc20k |
-| power-down current | at most 200 nA | 4.37, 3.12 (tt), 0.69, 0.39 (ss_cold), 140.6, 139.6 (ff_hot) | all, after a 5 us and a 1 ms ramp |
-| power-down current by block, ff_hot | | detector 32.3, OTAs 35.9, PI 11.8, bias 11.0, expvi 3.9, lossctl 3.0, the rest 41.7 nA | pd bench, 1 ms ramp |
-| spur, 50 mVpp of 1 MHz on VDD | at most -40 dBc | no value: the spur window opened before the run had settled (design-notes D45) | tt |
-| integrator Gm per Itune | | 15.1 uS/uA at tt; within 0.8, 2.3 and 1.7% from 5 nA to 1 uA at tt, ss_cold, ff_hot | ota bench |
-| integrator output offset | project row, at most 2 mV sigma | 1.2 mV sigma over 8 samples at tt | ota bench |
-| PI null against VREF | project row, within 2% | -0.60 / -1.55 / +0.38% (worst of 2, 20, 200 kHz) | pi bench, tt / ss_cold / ff_hot |
-| detector held-Vpp error, 200 kHz alone | at most 2% | 0.35 / 0.18 / 1.27% | det bench, tt / ss_cold / ff_hot |
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | void (stop) | 203.3 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 199.7 | 195.7 | 203.2 |
+| THD at 20 kHz, % | at most 1.5 | 0.070 | void (stop) | 0.183 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.018 | void (stop) | 0.74 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | void (stop) | 0.61 |
+| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | void (stop) | 4.1 |
+| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.3 | 5.5 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 83.9 | | |
+| power-down current, nA | at most 200 | 4.38 | 0.69 | 140.67 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.3 | | |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.000512 | 0.000422 | 0.409 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 336 | 248 | 447 |
+| least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
+| least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
+| bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
+| model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.62 to 0.81 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.4 to 204.3 (sample 2 void, stop) | | |
+| passive area (cap_cmim and rsil), um2 | project goal at most 31,000 | 36,155 | | |
+
+The detector alone, drawn and extracted (`signoff run
+signoff/detector.toml`, same CI run): zero DRC errors, an LVS match, a
+held Vpp within 0.55%, 0.33% and 1.44% of the input's at 200 kHz at tt,
+ss_cold and ff_hot (at most 2%), 19,736 um2 of cell.
 
 Rows not met or not yet measured by the sign-off, and why, are listed in
 signoff/pending.
 
-## Plot
+## Plots
 
 doc/wake_tt.png: V1, V2 and V1's peak-to-peak per cycle from EN, whole
-circuit at tt (schematic); made by doc/plot_wake.py from the record of
-the osc20k final run at tt of the CI run of commit d94b803 (`make plots`
-remakes it from the run that `make main` leaves).
+circuit at tt (schematic), from the osc20k final run at tt of the CI run
+of commit c885d38 (doc/plot_wake.py; `make plots` remakes it from the run
+that `make main` leaves). doc/detector_layout.png: the drawn detector
+(doc/plot_layout.py from build/layout/detector.gds).
