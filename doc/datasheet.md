@@ -1,8 +1,9 @@
 # quadsine datasheet
 
 Amplitude-regulated quadrature sine source, IHP SG13G2. Every figure below
-names its run and comes from the schematic (transistors, estimated wire
-loads, no layout). The sign-off's own table, with every corner, is written
+names its run and its view: the whole circuit's schematic (transistors,
+the detector's schematic without wire loads), the drawn detector
+extracted, or the real-number model. The sign-off's own table, with every corner, is written
 by `signoff run signoff/quadsine.toml` into
 build/signoff/quadsine/spec/table.md.
 
