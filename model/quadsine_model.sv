@@ -94,6 +94,14 @@ module quadsine_model (
             $fatal(1, "quadsine_model: step, c_int, steer_scale and loss_swing must be positive");
         gm = gm_per_itune * itune;
 
+        clear_state();
+        forever begin
+            #(step * 1e9);
+            advance();
+        end
+    end
+
+    task automatic clear_state();
         v1 = 0.0;
         v2 = 0.0;
         x = 0.0;
@@ -101,11 +109,7 @@ module quadsine_model (
         hmin = 0.0;
         max_pending = 0;
         min_pending = 0;
-        forever begin
-            #(step * 1e9);
-            advance();
-        end
-    end
+    endtask
 
     task automatic advance();
         real now, k1a, k1b, k2a, k2b, v1_old, v2_old, frac;
@@ -113,13 +117,7 @@ module quadsine_model (
 
         // power-down and reset
         if (!en) begin
-            v1 = 0.0;
-            v2 = 0.0;
-            x = 0.0;
-            hmax = 0.0;
-            hmin = 0.0;
-            max_pending = 0;
-            min_pending = 0;
+            clear_state();
         end else if (rst) begin
             v1 = v1_clamp;
             v2 = 0.0;
