@@ -37,6 +37,10 @@ TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1
 # largest step of the rerun of a transient that stopped on 'Timestep too
 # small': the first of these below the run's own (design notes D35, D46)
 RETRY_TMAX = (0.04e-6, 0.0125e-6)
+# start run: the amplitude read over the last periods before this time
+# after EN, well before READY (32.8 ms after EN at 1 MHz)
+START_BY = 12e-3
+START_PERIODS = 4
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -227,6 +231,38 @@ def osc(args):
     return status
 
 
+def start(args):
+    """The whole circuit from EN at the VTUNE of args.f, below the trimmed
+    frequencies: VTUNE from the 20 kHz guess by the exponential law, RST
+    released 66 us after EN from a source, as the sequencer does at 1 MHz.
+    Prints the worst amplitude error against VREF over the last periods
+    before START_BY."""
+    run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vref = 0.2
+    period = 1.0 / args.f
+    t_en = 10e-6
+    guess = VTUNE_GUESS.get(corner, VTUNE_GUESS["tt"])[20e3]
+    vtune = next_vtune(guess, 20e3, args.f, temp)
+    t_check = t_en + START_BY
+    params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": min(period / TMAX_PER_PERIOD, TMAX_CAP),
+              "ripple": 0, "vtune": vtune, "t_step": 1, "t_stop": t_check, "n_clk": 1,
+              "t_release": t_en + RST_TRIAL}
+    folder, count = run(run_dir, "start", params, trial=True)
+    t, s = record(folder)
+    worst = 0.0
+    for name, x in (("I", s["outi_p"] - s["outi_n"]), ("Q", s["outq_p"] - s["outq_n"])):
+        pp = measure.period_vpp(t, x, t_check, period, START_PERIODS)
+        print(f"# {name}: Vpp over the last {START_PERIODS} periods "
+              + ", ".join(f"{v * 1e3:.4g}" for v in pp) + " mV")
+        worst = max(worst, float(np.max(np.abs(pp / vref - 1))) * 100)
+    print(f"vtune_v = {vtune:.6g}")
+    print(f"start_err_pct = {worst:.6g}")
+    print(f"# timepoints: bench {count}")
+    return 0
+
+
 def measure_run(cmd, folder):
     """Runs measure.osc on a run's record and passes its lines through;
     returns its exit status and its first value of each figure."""
@@ -301,11 +337,13 @@ def rst_width(t, rst, en_int, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="whole-circuit command benches of quadsine")
-    parser.add_argument("mode", choices=["osc", "tune", "powerup"])
-    parser.add_argument("--f", type=float, default=20e3, choices=sorted(TRIAL_SETTLED), help="target frequency, Hz (osc)")
+    parser.add_argument("mode", choices=["osc", "start", "tune", "powerup"])
+    parser.add_argument("--f", type=float, default=20e3, help="target frequency, Hz (osc: 20e3 or 200e3)")
     parser.add_argument("--ripple", action="store_true", help="50 mVpp of 1 MHz on VDD, print spur_dbc")
     args = parser.parse_args()
-    return {"osc": osc, "tune": tune, "powerup": powerup}[args.mode](args)
+    if args.mode == "osc" and args.f not in TRIAL_SETTLED:
+        parser.error(f"osc: --f must be one of {sorted(TRIAL_SETTLED)}")
+    return {"osc": osc, "start": start, "tune": tune, "powerup": powerup}[args.mode](args)
 
 
 if __name__ == "__main__":

@@ -32,6 +32,7 @@ __all__ = [
     "phase_frequency",
     "envelope",
     "amplitude_vpp",
+    "period_vpp",
     "amp_err_pct",
     "thd_pct",
     "quad_err_deg",
@@ -325,6 +326,26 @@ def amplitude_vpp(t, x, t0, t1):
     t, x = _signal(t, x)
     pp = _cycle_pp(t, x, c)
     return float(np.mean(pp)), pp
+
+
+def period_vpp(t, x, t_end, period, n):
+    """Peak-to-peak (max - min of the samples) of x in each of the n windows
+    of one period that end at t_end, oldest first. It needs no zero
+    crossing, so it also reads an output that never started. Raises
+    ValueError for a window outside the record or with fewer than 8
+    samples."""
+    t, x = _signal(t, x)
+    if not (period > 0 and n >= 1):
+        raise ValueError(f"need period > 0 and n >= 1, got {period}, {n}")
+    _window(t, t_end - n * period, t_end)
+    pp = np.empty(n)
+    for k in range(n):
+        a = t_end - (n - k) * period
+        keep = (t >= a) & (t <= a + period)
+        if np.count_nonzero(keep) < 8:
+            raise ValueError(f"window at {a:.6g} s holds {np.count_nonzero(keep)} samples, 8 needed")
+        pp[k] = np.ptp(x[keep])
+    return pp
 
 
 def amp_err_pct(amp_i, amp_q, target):
