@@ -30,7 +30,7 @@ xcb ibf vss cap_cmim w=25.8u l=25.8u
 xra vtune vb2 vss rsil w=0.5u l=5570u b=0
 xrb vb2 ibf vss rsil w=0.5u l=1570u b=0
 
-* tuning device, its collector opened in power-down so a driven vtune draws no supply current
+* tuning device, its collector opened in power-down: no current from vdd through q2
 xq2 c2 vb2 vss vss npn13G2 Nx=1 selft=0
 xsc2 vpt en c2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

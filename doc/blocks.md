@@ -55,7 +55,9 @@ k = 22k / 100k of rsil, so
 Q1's base is held low-impedance by a wide PMOS follower, whose gate is
 shifted up by an NMOS follower so that Q1's Vce = Vbe - Vsg + Vgs stays
 above 0.3 V. Q2's collector feeds the vpt diode through an enable that
-opens in power-down, so a driven VTUNE draws no supply current.
+opens in power-down, so in power-down a driven VTUNE draws no current from
+VDD. VTUNE still drives the divider into the HBT bases from its own source,
+on and in power-down.
 
 ## ota
 

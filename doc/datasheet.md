@@ -14,13 +14,14 @@ build/signoff/quadsine/spec/table.md.
 | VDD, VSS | supply | power | 1.08 to 1.32 V |
 | EN | in | digital, asynchronous | 0: power-down; 1: on (with bias_ok, EN_INT) |
 | CLK | in | digital | 1 MHz nominal; stopped at the pin in power-down |
-| VTUNE | in | analog | 0.1 to 1.0 V; frequency exponential in VTUNE |
+| VTUNE | in | analog | 0.1 to 1.0 V; frequency exponential in VTUNE. VTUNE feeds the converter's divider into the HBT bases, on and in power-down, so its source must be low-impedance; the tuning figures hold with 1 kOhm |
 | VREF | in | analog, referred to VSS | 200 mV nominal; Vpp = VREF |
 | OUTI_P/N, OUTQ_P/N | out | analog | V1 and V2, 200 mVpp differential; 0.5 pF each; at VSS in power-down |
 | READY | out | digital | high 32768 clocks after RST ends |
 
 Default conditions: 1.2 V, 27 C, typical models, 0.5 pF on each output,
-inputs through the benches' source impedances (benches/quadsine_tb.sp).
+VDD through 1 Ohm, EN, VTUNE and VREF each through 1 kOhm, and CLK
+through 100 Ohm.
 
 ## Parameters
 
