@@ -38,9 +38,13 @@ TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1
 # small': the first of these below the run's own (design notes D35, D46)
 RETRY_TMAX = (0.04e-6, 0.0125e-6)
 # start run: the amplitude read over the last periods before this time
-# after EN, well before READY (32.8 ms after EN at 1 MHz)
-START_BY = 12e-3
+# after EN, well before READY (32.8 ms after EN at 1 MHz). At
+# 2 kHz the comparator's first edges are slow, and at 0.1 us the runs
+# stopped at tt and ss_cold; the run takes 40 ns from the start and is not
+# rerun, since a rerun at 12.5 ns would take over an hour (D54).
+START_BY = 10e-3
 START_PERIODS = 4
+START_TMAX = 0.04e-6
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -116,11 +120,11 @@ def stopped_at_small_step(log_text):
     return not others
 
 
-def run(run_dir, name, params, trial=False):
+def run(run_dir, name, params, trial=False, rerun=True):
     """One ngspice run in its own folder; returns the folder and its accepted
     timepoints. A transient that stops on 'Timestep too small' is run again
-    once with a smaller largest step, and says so."""
-    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]][:1]
+    once with a smaller largest step, and says so, unless rerun is False."""
+    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]][:int(rerun)]
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     stopped = 0
@@ -232,11 +236,10 @@ def osc(args):
 
 
 def start(args):
-    """The whole circuit from EN at the VTUNE of args.f, below the trimmed
-    frequencies: VTUNE from the 20 kHz guess by the exponential law, RST
-    released 66 us after EN from a source, as the sequencer does at 1 MHz.
-    Prints the worst amplitude error against VREF over the last periods
-    before START_BY."""
+    """The whole circuit from EN at the VTUNE of args.f: VTUNE from the
+    20 kHz guess by the exponential law, with no trim, and the sequencer's
+    RST from a source, falling 66 us after EN as at 1 MHz. Prints the worst
+    amplitude error against VREF over the last periods before START_BY."""
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -246,17 +249,23 @@ def start(args):
     guess = VTUNE_GUESS.get(corner, VTUNE_GUESS["tt"])[20e3]
     vtune = next_vtune(guess, 20e3, args.f, temp)
     t_check = t_en + START_BY
-    params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": min(period / TMAX_PER_PERIOD, TMAX_CAP),
+    params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": START_TMAX,
               "ripple": 0, "vtune": vtune, "t_step": 1, "t_stop": t_check, "n_clk": 1,
               "t_release": t_en + RST_TRIAL}
-    folder, count = run(run_dir, "start", params, trial=True)
+    folder, count = run(run_dir, "start", params, trial=True, rerun=False)
     t, s = record(folder)
-    worst = 0.0
+    try:
+        f_read = measure.phase_frequency(t, s["outi_p"] - s["outi_n"], s["outq_p"] - s["outq_n"],
+                                         t_check - START_PERIODS * period, t_check)
+        print(f"# f over the last {START_PERIODS} periods: {f_read / 1e3:.4g} kHz")
+    except ValueError as err:
+        print(f"# f over the last {START_PERIODS} periods: not read ({err})")
+    pp = {}
     for name, x in (("I", s["outi_p"] - s["outi_n"]), ("Q", s["outq_p"] - s["outq_n"])):
-        pp = measure.period_vpp(t, x, t_check, period, START_PERIODS)
+        pp[name] = measure.period_vpp(t, x, t_check, period, START_PERIODS)
         print(f"# {name}: Vpp over the last {START_PERIODS} periods "
-              + ", ".join(f"{v * 1e3:.4g}" for v in pp) + " mV")
-        worst = max(worst, float(np.max(np.abs(pp / vref - 1))) * 100)
+              + ", ".join(f"{v * 1e3:.4g}" for v in pp[name]) + " mV")
+    worst = max(measure.amp_err_pct(i, q, vref) for i, q in zip(pp["I"], pp["Q"]))
     print(f"vtune_v = {vtune:.6g}")
     print(f"start_err_pct = {worst:.6g}")
     print(f"# timepoints: bench {count}")

@@ -695,3 +695,56 @@ ss_cold parameters at the Itune of 2 kHz (tests/cases/
 model_params_ss_cold_2k.txt, written by the model bench) at a 5 us step:
 RST falls on edge 66, READY rises on edge 32834, and the amplitude has
 been within 5% since 2.8 ms.
+
+D54. The oscillator did not start at the bottom of the tuning range. At
+the VTUNE of 2 kHz (tt, a few nA of Itune) the vpt line came down from
+VDD in about 0.2 ms, and the reset clamp and the OTAs' common-mode loops
+with it, so when RST fell 66 us after EN the integrating nodes still stood
+near 30 mV instead of VCM. The detector's holds, tracking while RST was
+high, held the followers' levels of those nodes (hmaxp 0.21 V against
+hrefh 0.53 V), the PI's four pairs stood saturated in cancelling pairs
+and read no error, V2 never crossed the comparator's threshold and the
+holds were never refreshed: 0.10 mVpp at 12 ms, start_err_pct 99.96
+(signoff sim signoff/quadsine.toml osc2k --corner tt, commit 74bb439).
+Released at 210 us instead, the same circuit reached 197 to 211 mVpp by
+3 to 4 ms (scratch run, tt). Fix: a release gate at the top level, which
+holds the analog RST until the nodes' common mode has come up and then
+latches the release. Four 0.5u/16u NMOS sense devices on the four nodes
+first sank against twice the current of a like device on vcm: at 2 kHz
+the release came with the nodes' mean 59 mV below vcm at tt and 75 mV
+below at ff_hot, where the PI's pairs read only about half the error.
+Against three times that current (the committed circuit) the release
+comes 0.16 ms after EN at tt with the mean 25 mV below vcm and V1 at
+7.2 mV. At 20 and 200 kHz the gate opens 14 to 35 us after EN at every
+corner and the release comes with RST's fall, 66 us after EN (scratch
+trial decks to 120 us, no stop); osc20k at tt read 200.39 mVpp, settling
+0.699 ms and overshoot 1.28% against 200.4, 0.70 and 1.3 before (signoff
+sim, scratch tree). The first form of the latch, with a NOR driving RST,
+raised the power-down current at ff_hot from 140.7 to 159 nA; the
+committed form keeps the old NAND and inverter on RST and holds the
+reference's gate line at VDD in power-down (149.2 nA, pd at ff_hot).
+The 2 kHz runs at a largest step of 0.1 us stopped with 'timestep too
+small' at tt (0.636 ms, on a slow comparator edge with V2 at 8 mV) and at
+ss_cold (0.254 ms, on the gate's own edge), with either form of the
+latch. At 40 ns both passed those points, but runs still stopped later:
+tt at 3.12 ms (three-times gate) and ss_cold at 9.87 ms (twice gate),
+each on a comparator edge, while the twice-gate run at tt finished 12 ms
+(309,000 accepted timepoints): 219.5 mVpp at 5 ms, 208.3 at 8 ms, 202.0
+at 12 ms. So osc2k runs at 40 ns from the start, reads the 4 periods
+before 10 ms after EN, and is not rerun on a stop, since a rerun at
+12.5 ns would take over an hour; a stop leaves the row without a value
+at that corner. At ff_hot the loop does not start at the VTUNE that the
+exponential law gives for 2 kHz (0.204 V): released at 91 us with the
+nodes near VCM, V2 holds a DC offset of -4.7 mV, the phase turns at under
+1 Hz and the residue falls to 0.005 mVpp at 12 ms. At the law's 4 kHz
+(3.9 kHz read) it starts late, from 1.4 mVpp at 5.3 ms to 77 mVpp at
+7.3 ms; at 5.9 kHz it settled to 201 mVpp by 8 ms, and at 7.8 and 9.8 kHz
+by 2.6 and 2 ms (scratch runs at ff_hot, 0.1 us). The start steering from
+the PI's reset state (12 to 15 mV of vctl - vbal at ff_hot) does not
+cover the loop's loss at a few nA and 85 C, and the integral path raises
+it by only about 1.3 mV a millisecond; this is not mended. At VTUNE 0.1 V
+the tune bench's window now ends before the gate opens at tt and ss_cold,
+so f_lo_khz there is the phase drift of the held reset state (4.8e-6 and
+3.7e-6 kHz); it still shows only that f stays below 2 kHz. The
+real-number model has no release gate: it releases at RST's fall, which
+is the circuit's release from about 10 kHz up.
