@@ -38,13 +38,9 @@ TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1
 # small': the first of these below the run's own (design notes D35, D46)
 RETRY_TMAX = (0.04e-6, 0.0125e-6)
 # start run: the amplitude read over the last periods before this time
-# after EN, well before READY (32.8 ms after EN at 1 MHz). At
-# 2 kHz the comparator's first edges are slow, and at 0.1 us the runs
-# stopped at tt and ss_cold; the run takes 40 ns from the start and is not
-# rerun, since a rerun at 12.5 ns would take over an hour (D54).
+# after EN, well before READY (32.8 ms after EN at 1 MHz)
 START_BY = 10e-3
 START_PERIODS = 4
-START_TMAX = 0.04e-6
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -120,11 +116,11 @@ def stopped_at_small_step(log_text):
     return not others
 
 
-def run(run_dir, name, params, trial=False, rerun=True):
+def run(run_dir, name, params, trial=False):
     """One ngspice run in its own folder; returns the folder and its accepted
     timepoints. A transient that stops on 'Timestep too small' is run again
-    once with a smaller largest step, and says so, unless rerun is False."""
-    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]][:int(rerun)]
+    once with a smaller largest step, and says so."""
+    tries = [params["tmax"]] + [tmax for tmax in RETRY_TMAX if tmax < params["tmax"]][:1]
     folder = run_dir / name
     folder.mkdir(parents=True, exist_ok=True)
     stopped = 0
@@ -249,10 +245,10 @@ def start(args):
     guess = VTUNE_GUESS.get(corner, VTUNE_GUESS["tt"])[20e3]
     vtune = next_vtune(guess, 20e3, args.f, temp)
     t_check = t_en + START_BY
-    params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": START_TMAX,
+    params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": min(period / TMAX_PER_PERIOD, TMAX_CAP),
               "ripple": 0, "vtune": vtune, "t_step": 1, "t_stop": t_check, "n_clk": 1,
               "t_release": t_en + RST_TRIAL}
-    folder, count = run(run_dir, "start", params, trial=True, rerun=False)
+    folder, count = run(run_dir, "start", params, trial=True)
     t, s = record(folder)
     try:
         f_read = measure.phase_frequency(t, s["outi_p"] - s["outi_n"], s["outq_p"] - s["outq_n"],

@@ -87,16 +87,3 @@ def test_another_fault_is_not_rerun(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
     assert "rerun" not in capsys.readouterr().out
-
-
-def test_a_run_without_rerun_fails_at_its_first_stop(tmp_path, monkeypatch, capsys):
-    setup_fake(tmp_path, monkeypatch, limit=0.01e-6)
-    with pytest.raises(SystemExit):
-        osc.run(tmp_path, "start", {"tmax": 0.04e-6}, trial=True, rerun=False)
-    assert "rerun" not in capsys.readouterr().out
-
-
-def test_a_run_without_rerun_that_passes(tmp_path, monkeypatch):
-    setup_fake(tmp_path, monkeypatch, limit=0.05e-6)
-    _, count = osc.run(tmp_path, "start", {"tmax": 0.04e-6}, trial=True, rerun=False)
-    assert count == 1000

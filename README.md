@@ -15,16 +15,7 @@ zero crossings, buffered track/holds of V1's maximum and minimum) gives
 one amplitude sample per half cycle, compared with VREF (1 V/V) in an
 OTA-C PI loop. A beta multiplier biases the fixed blocks; a SystemVerilog
 sequencer holds the loop in reset for 64 clocks after enable and raises
-READY 32768 clocks later. A release gate keeps the loop in reset until
-the integrating nodes' common mode has come up, which at the bottom of
-the range takes longer than the sequencer's count (0.16 ms after EN at
-2 kHz, typical corner).
-
-At the fast, hot corner the oscillator does not start at the bottom of
-the range: at the VTUNE of 2 kHz it stays below 0.01 mVpp. It starts from
-about 4 kHz there, where the amplitude comes up about 7 ms after EN, well
-before READY (doc/design-notes.md, D54; row start_2k is listed in
-signoff/pending).
+READY 32768 clocks later.
 
 ```
           VTUNE                      VREF        CLK   EN
@@ -154,17 +145,6 @@ Things the benches do that a reader must know:
   A transient that stops is run again once, with a largest step of 40 ns
   (12.5 ns at 200 kHz); the bench prints each stop, and the sign-off takes
   such a run as giving no value.
-- The osc2k bench runs the whole circuit from EN at the VTUNE that the
-  exponential law gives for 2 kHz from the 20 kHz guess, with no trim,
-  RST from a source falling 66 us after EN (as the sequencer at 1 MHz)
-  and no clock. It prints start_err_pct, the worst error of the
-  peak-to-peak amplitude against VREF over the 4 periods before 10 ms
-  after EN. It runs at a largest step of 40 ns from the start and is not
-  rerun on a stop, since at 0.1 us its runs stopped and a rerun at
-  12.5 ns would take over an hour (D54).
-- At VTUNE 0.1 V the tune bench's window ends before the release gate
-  opens at tt and ss_cold, so f_lo_khz there is the phase drift of the
-  held reset state; it shows only that f stays below 2 kHz.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
   f over their last 6; the final run steps VREF 40 periods after release
   at 20 kHz and 60 at 200 kHz.

@@ -2,8 +2,7 @@
 
 quadsine is built from six leaf cells in circuits/, one a file, and two
 levels above them (taco and quadsine) that only wire leaves and hold the
-integrating capacitors, the VCM replica, the reset clamp, the release gate
-and the pin logic.
+integrating capacitors, the VCM replica, the reset clamp and the pin logic.
 Every supply is `vdd vss`. Currents named `ib*` are sourced by the bias
 block's PMOS mirrors into an NMOS diode inside the consumer, and are zero
 in power-down.
@@ -29,7 +28,7 @@ Itune) and the NMOS line `vnt` (a 4u/4u diode).
 | detector | vdd vss en enb rst ibias v1p v1n v2p v2n refh refl hmaxp hmaxn hminp hminn hrefh hrefl cmp | comparator on V2, buffered track/holds of V1's maximum and minimum, reference channels |
 | pi | vdd vss en enb rst vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn hrefh hrefl refh refl vctl vbal | OTA-C PI biased from Itune, VREF V-I stage |
 | taco (level) | vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal rst rstb vcm | two ota, lossctl, 10 pF per node pair, VCM replica, reset clamp |
-| quadsine (top) | vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready | pin logic, release gate, sequencer, blocks |
+| quadsine (top) | vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready | pin logic, sequencer, blocks |
 
 ## bias
 
@@ -92,19 +91,7 @@ The 4OTA2C loop: C dV1/dt = +Gm V2, C dV2/dt = -Gm V1, w0 = Gm / C with
 each node sees the same bottom plate. The VCM replica is 0.5 uA in a dense
 NMOS diode (0.35 V at tt). While RST is high, V2 is shorted and V1 is
 clamped at about 20 mV by a 7:4 diode-connected PMOS pair biased from
-Itune. The clamp and the OTAs' common-mode loops settle with the vpt line,
-within the sequencer's reset count from about 10 kHz up but only about
-0.16 ms after EN at 2 kHz (tt). The release gate in quadsine therefore
-holds RST until the nodes' common mode has come up, so release starts
-with the nodes at VCM at every frequency. V1 then stands at 16 to 30 mV
-from 20 kHz up and at about 7 mV at 2 kHz, where the clamp has not yet
-settled.
-
-At ff_hot the loop does not start at the bottom of the range. At the
-VTUNE of 2 kHz the start steering of the PI's reset state does not cover
-the loop's loss at a few nA and 85 C, V2 holds a DC offset of a few mV and
-the amplitude stays below 0.01 mVpp. The loop starts from about 4 kHz,
-where the amplitude comes up about 7 ms after EN (D54).
+Itune, so release starts from the same state at every frequency.
 
 ## detector
 
@@ -179,20 +166,6 @@ power-down. The sequencer runs on vddl behind a PMOS header that is off in
 power-down, and its clear holds until vddl is up. In transient benches the
 sequencer is its RTL in d_cosim (circuits/seq_logic_cosim.sp); in the
 power-down bench it is its gate netlist of the kit's standard cells.
-
-RST reaches the analog through a release gate. Four 0.5u/16u NMOS sense
-devices, their gates on the four integrating nodes, sink against three
-times the current of a like device on vcm, so their common drain falls
-once the nodes' mean is within about 30 mV of vcm. A latch holds the
-release until RST or EN_INT falls, so the oscillation's swing on the
-sense devices cannot reset the loop:
-
-    rel = not RST and EN_INT and (cm_ok or rel),  RST_analog = EN_INT and not rel
-
-From about 10 kHz up the nodes settle within the sequencer's count, and
-the analog RST falls with the sequencer's (the gate opens 23, 35 and 15 us
-after EN at 20 kHz at tt, ss_cold and ff_hot). At 2 kHz it falls 0.16 ms
-after EN at tt. The gate draws about 0.2 uA while on (osc20k at tt).
 
 The sequencer (rtl/quadsine_seq.sv) has 19 flops: a two-flop
 synchroniser of EN_INT, a run flag, READY and a 15-bit counter shared by

@@ -19,13 +19,6 @@ build/signoff/quadsine/spec/table.md.
 | OUTI_P/N, OUTQ_P/N | out | analog | V1 and V2, 200 mVpp differential; 0.5 pF each; at VSS in power-down |
 | READY | out | digital | high 32768 clocks after RST ends |
 
-After EN the sequencer holds RST for 66 clocks and raises READY 32768
-clocks after RST ends. The loop is released when RST ends or, at the bottom
-of the range, once the integrating nodes' common mode has come up (0.16 ms
-after EN at 2 kHz, typical corner). At the fast, hot corner the oscillator
-does not start at 2 kHz; it starts from about 4 kHz, where the amplitude
-comes up about 7 ms after EN (design notes D54).
-
 Default conditions: 1.2 V, 27 C, typical models, 0.5 pF on each output,
 VDD through 1 Ohm, EN, VTUNE and VREF each through 1 kOhm, and CLK
 through 100 Ohm.
