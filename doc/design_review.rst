@@ -2,8 +2,9 @@ Design review
 =============
 
 Each finding of the plan's review (R1 to R11), of the review of the first
-circuit (R12 to R17), of the review of the regulating loop (R18 to R22)
-and of the second review of the plan (S1, S2), with
+circuit (R12 to R17), of the review of the regulating loop (R18 to R22),
+of the whole circuit at the bottom of the tuning range (R23) and of the
+second review of the plan (S1, S2), with
 its failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures are from the schematic and name their
 run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
@@ -204,6 +205,13 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        bench yet (D45).
      - det bench ripple_err_pct 2.93 to 0.13% at tt; refh - refl ripple
        1.39 to 0.41% pp (scratch); ripple bench: void in the CI run of commit d94b803, its spur window opened at 0.515 ms before the run had settled at 0.724 ms (D45); amplitude 199.5 mVpp with the ripple
+   * - R23
+     - At 2 kHz RST falls before the nodes reach VCM; the loop never
+       starts.
+     - high
+     - None in the circuit yet: a release gate mended tt and ss_cold but
+       its CI run met simulator stops (D54).
+     - start_2k (listed).
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

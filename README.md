@@ -17,6 +17,14 @@ OTA-C PI loop. A beta multiplier biases the fixed blocks; a SystemVerilog
 sequencer holds the loop in reset for 64 clocks after enable and raises
 READY 32768 clocks later.
 
+The oscillator does not start at the bottom of the tuning range. At 2 kHz
+the sequencer releases the loop before the tuning current has brought the
+integrating nodes to their common mode, the amplitude detector then reads
+no error, and the outputs stay below 1 mVpp. It starts from about 5 kHz
+at the typical corner, 6 kHz at the slow, cold corner and 7 kHz at the
+fast, hot corner (doc/design-notes.md, D54; row start_2k is listed in
+signoff/pending).
+
 ```
           VTUNE                      VREF        CLK   EN
             |                          |          |     |
@@ -41,7 +49,7 @@ READY 32768 clocks later.
 ## Results
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit c885d38, on the schematic (transistors; the
+of .ci/run at commit 4e40eab, on the schematic (transistors; the
 detector's schematic without wire loads inside the whole circuit), the
 model row from the real-number model. The full table with every corner
 is written into build/signoff/quadsine/spec/table.md. The drawn detector
@@ -67,6 +75,7 @@ input's at tt, ss_cold and ff_hot, extracted).
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
 | model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
+| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 99.94 | void (stop) | 99.998 |
 | amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
 | THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
 | quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |
@@ -76,7 +85,9 @@ input's at tt, ss_cold and ff_hot, extracted).
 "void (stop)": the run reported an ngspice stop ('timestep too small'),
 and the sign-off gives such a run no value even where its rerun at a
 smaller step finished (doc/design-notes.md, D52); those rows are in
-signoff/pending. The CI run took 41 minutes on 8 cores.
+signoff/pending. The CI run took 89 minutes on 8 cores, other simulations
+sharing the cores for its first 35 minutes; the osc2k bench at ss_cold,
+whose first run stopped and whose rerun took 31 minutes, ended last.
 
 The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
 periods after release (doc/wake_tt.png, from the osc20k final run at tt
@@ -145,14 +156,19 @@ Things the benches do that a reader must know:
   A transient that stops is run again once, with a largest step of 40 ns
   (12.5 ns at 200 kHz); the bench prints each stop, and the sign-off takes
   such a run as giving no value.
+- The osc2k bench runs the whole circuit from EN at the VTUNE that the
+  exponential law gives for 2 kHz from the 20 kHz guess, with no trim,
+  RST from a source falling 66 us after EN (as the sequencer at 1 MHz)
+  and no clock, and prints start_err_pct, the worst error of the
+  peak-to-peak amplitude against VREF over the 4 periods before 10 ms
+  after EN.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
   f over their last 6; the final run steps VREF 40 periods after release
   at 20 kHz and 60 at 200 kHz.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
-  .ci/run on 8 cores at commit c885d38 an osc20k bench at tt took 70,743
-  accepted timepoints and an osc200k bench 62,796; the whole run took 41
-  minutes.
+  .ci/run on 8 cores at commit 4e40eab an osc20k bench at tt took 70,743
+  accepted timepoints, an osc200k bench 62,796 and an osc2k bench 100,868.
 
 ## Layout of the repository
 

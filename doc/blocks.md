@@ -91,7 +91,13 @@ The 4OTA2C loop: C dV1/dt = +Gm V2, C dV2/dt = -Gm V1, w0 = Gm / C with
 each node sees the same bottom plate. The VCM replica is 0.5 uA in a dense
 NMOS diode (0.35 V at tt). While RST is high, V2 is shorted and V1 is
 clamped at about 20 mV by a 7:4 diode-connected PMOS pair biased from
-Itune, so release starts from the same state at every frequency.
+Itune. The clamp and the OTAs' common-mode loops settle with the vpt line,
+within the sequencer's reset count at 20 and 200 kHz, so release starts
+from the same state there. At the bottom of the range they do not. At
+2 kHz the vpt line needs about 0.2 ms after EN (tt), RST falls with the
+integrating nodes near vss, the detector holds their followers' levels and
+the PI reads no error, so the oscillator does not start. It starts from
+about 5 kHz at tt, 6 kHz at ss_cold and 7 kHz at ff_hot (D54).
 
 ## detector
 

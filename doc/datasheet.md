@@ -19,6 +19,12 @@ build/signoff/quadsine/spec/table.md.
 | OUTI_P/N, OUTQ_P/N | out | analog | V1 and V2, 200 mVpp differential; 0.5 pF each; at VSS in power-down |
 | READY | out | digital | high 32768 clocks after RST ends |
 
+The oscillator does not start at the bottom of the tuning range: at 2 kHz
+the loop is released before the tuning current has brought the integrating
+nodes to their common mode, and the outputs stay below 1 mVpp. It starts
+from about 5 kHz at tt, 6 kHz at ss_cold and 7 kHz at ff_hot (design notes
+D54).
+
 Default conditions: 1.2 V, 27 C, typical models, 0.5 pF on each output,
 VDD through 1 Ohm, EN, VTUNE and VREF each through 1 kOhm, and CLK
 through 100 Ohm.
@@ -26,7 +32,7 @@ through 100 Ohm.
 ## Parameters
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit c885d38, on the schematic, except the model row
+of .ci/run at commit 4e40eab, on the schematic, except the model row
 (real-number model against the transistors). "void (stop)" marks a run
 that reported an ngspice stop and so has no value (design notes D52).
 The sign-off's table with every corner is
@@ -50,6 +56,7 @@ build/signoff/quadsine/spec/table.md.
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
 | model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
+| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 99.94 | void (stop) | 99.998 |
 | amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
 | THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
 | quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |

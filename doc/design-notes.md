@@ -696,55 +696,56 @@ model_params_ss_cold_2k.txt, written by the model bench) at a 5 us step:
 RST falls on edge 66, READY rises on edge 32834, and the amplitude has
 been within 5% since 2.8 ms.
 
-D54. The oscillator did not start at the bottom of the tuning range. At
-the VTUNE of 2 kHz (tt, a few nA of Itune) the vpt line came down from
+D54. The oscillator does not start at the bottom of the tuning range. At
+the VTUNE of 2 kHz (tt, a few nA of Itune) the vpt line comes down from
 VDD in about 0.2 ms, and the reset clamp and the OTAs' common-mode loops
-with it, so when RST fell 66 us after EN the integrating nodes still stood
-near 30 mV instead of VCM. The detector's holds, tracking while RST was
-high, held the followers' levels of those nodes (hmaxp 0.21 V against
-hrefh 0.53 V), the PI's four pairs stood saturated in cancelling pairs
-and read no error, V2 never crossed the comparator's threshold and the
-holds were never refreshed: 0.10 mVpp at 12 ms, start_err_pct 99.96
-(signoff sim signoff/quadsine.toml osc2k --corner tt, commit 74bb439).
-Released at 210 us instead, the same circuit reached 197 to 211 mVpp by
-3 to 4 ms (scratch run, tt). Fix: a release gate at the top level, which
-holds the analog RST until the nodes' common mode has come up and then
-latches the release. Four 0.5u/16u NMOS sense devices on the four nodes
-first sank against twice the current of a like device on vcm: at 2 kHz
-the release came with the nodes' mean 59 mV below vcm at tt and 75 mV
-below at ff_hot, where the PI's pairs read only about half the error.
-Against three times that current (the committed circuit) the release
-comes 0.16 ms after EN at tt with the mean 25 mV below vcm and V1 at
-7.2 mV. At 20 and 200 kHz the gate opens 14 to 35 us after EN at every
-corner and the release comes with RST's fall, 66 us after EN (scratch
-trial decks to 120 us, no stop); osc20k at tt read 200.39 mVpp, settling
-0.699 ms and overshoot 1.28% against 200.4, 0.70 and 1.3 before (signoff
-sim, scratch tree). The first form of the latch, with a NOR driving RST,
-raised the power-down current at ff_hot from 140.7 to 159 nA; the
-committed form keeps the old NAND and inverter on RST and holds the
-reference's gate line at VDD in power-down (149.2 nA, pd at ff_hot).
-The 2 kHz runs at a largest step of 0.1 us stopped with 'timestep too
-small' at tt (0.636 ms, on a slow comparator edge with V2 at 8 mV) and at
-ss_cold (0.254 ms, on the gate's own edge), with either form of the
-latch. At 40 ns both passed those points, but runs still stopped later:
-tt at 3.12 ms (three-times gate) and ss_cold at 9.87 ms (twice gate),
-each on a comparator edge, while the twice-gate run at tt finished 12 ms
-(309,000 accepted timepoints): 219.5 mVpp at 5 ms, 208.3 at 8 ms, 202.0
-at 12 ms. So osc2k runs at 40 ns from the start, reads the 4 periods
-before 10 ms after EN, and is not rerun on a stop, since a rerun at
-12.5 ns would take over an hour; a stop leaves the row without a value
-at that corner. At ff_hot the loop does not start at the VTUNE that the
-exponential law gives for 2 kHz (0.204 V): released at 91 us with the
-nodes near VCM, V2 holds a DC offset of -4.7 mV, the phase turns at under
-1 Hz and the residue falls to 0.005 mVpp at 12 ms. At the law's 4 kHz
-(3.9 kHz read) it starts late, from 1.4 mVpp at 5.3 ms to 77 mVpp at
-7.3 ms; at 5.9 kHz it settled to 201 mVpp by 8 ms, and at 7.8 and 9.8 kHz
-by 2.6 and 2 ms (scratch runs at ff_hot, 0.1 us). The start steering from
-the PI's reset state (12 to 15 mV of vctl - vbal at ff_hot) does not
-cover the loop's loss at a few nA and 85 C, and the integral path raises
-it by only about 1.3 mV a millisecond; this is not mended. At VTUNE 0.1 V
-the tune bench's window now ends before the gate opens at tt and ss_cold,
-so f_lo_khz there is the phase drift of the held reset state (4.8e-6 and
-3.7e-6 kHz); it still shows only that f stays below 2 kHz. The
-real-number model has no release gate: it releases at RST's fall, which
-is the circuit's release from about 10 kHz up.
+with it, so when RST falls 66 us after EN the integrating nodes still
+stand near 30 mV instead of VCM. The detector's holds, tracking while RST
+is high, hold the followers' levels of those nodes (hmaxp 0.21 V against
+hrefh 0.53 V), the PI's four pairs stand saturated in cancelling pairs and
+read no error, V2 never crosses the comparator's threshold and the holds
+are never refreshed: 0.10 mVpp at 12 ms, start_err_pct 99.96 (signoff
+sim signoff/quadsine.toml osc2k --corner tt, commit 74bb439). Released at
+210 us instead, the same circuit reached 197 to 211 mVpp by 3 to 4 ms
+(scratch run, tt). Scratch runs from EN with RST 66 us after EN, at the
+law's VTUNE for 5, 7 and 10 kHz (f read from the phase): at tt the loop
+starts at 5.0 kHz (224 mVpp at 1.5 ms); at ss_cold it does not at 4.3 kHz
+(0.3 mVpp at 2 ms) and does at 6.0 kHz (210 mVpp at 1.5 ms); at ff_hot it
+starts at 6.9 kHz (206 mVpp at 3 ms), and all three start at 10 kHz.
+
+Attempt 1, a release gate at the top level (commits c97ef53 and before,
+taken out in 4e40eab). Four 0.5u/16u NMOS sense devices, gates on the
+four nodes, sank against three times the current of a like device on vcm,
+and a latch held the analog RST until the nodes' mean had come within
+about 25 mV of vcm, then kept the release until RST or EN_INT fell. A
+first form against twice the current released with the mean 59 to 75 mV
+low, and one with a NOR driving RST raised the power-down current at
+ff_hot to 159 nA (149.2 nA with the NAND kept). With the gate the 2 kHz
+runs released 0.16 ms after EN at tt (V1 7.2 mV) and 0.25 ms at ss_cold,
+and settled: 208 and 202 mVpp at 8 and 12 ms at tt (twice-current form),
+201 mVpp at 10 ms at ss_cold (scratch runs at 40 ns). At 20 and 200 kHz
+the gate opened 14 to 35 us after EN at every corner, so the release came
+with RST's fall, and osc20k at tt read 200.39 mVpp, 0.699 ms and 1.28%,
+as before (signoff sim, scratch tree). At ff_hot the loop did not start at
+the law's VTUNE for 2 kHz even with the gate: V2 held a DC offset of -4.7
+mV and the residue fell to 0.005 mVpp at 12 ms. It started from about
+4 kHz there (up 7 ms after EN) and settled by 8, 2.6 and 2 ms at 5.9, 7.8
+and 9.8 kHz, so at a few nA and 85 C the PI's reset steering (12 to 15 mV
+of vctl - vbal) does not cover the loop's loss.
+
+The gate is not in the circuit because of simulator stops, not of its
+function. The clean-clone run of .ci/run at commit c97ef53 (ended by hand
+after 25 minutes) had the osc20k final runs of mismatch samples 5 and 6 stop
+with 'timestep too small' at 1.33 and 0.17 ms (trouble at expvi's Q1),
+which gives amp_20k_mc, thd_20k_mc, quad_20k_mc and settle_20k_mc no value
+where the circuit without the gate meets them; the ss_cold osc20k final
+run that stops without the gate finished with it. The stops also hit
+every low-frequency start: with the gate at 2 kHz at 0.1 us at tt (0.636
+ms, a slow comparator edge with V2 at 8 mV) and ss_cold (0.254 ms, the
+gate's own edge), and at 40 ns later (3.12 and 9.87 ms); without the gate
+at 7 kHz at tt (0.215 ms at 0.1 us, 0.365 ms at 40 ns) and at 5 kHz at
+ss_cold (2.01 ms). With maxord = 1 (backward Euler) the 2 kHz runs passed
+their stops at tt and ss_cold at 1.7 to 2.3 times the accepted
+timepoints, and the 20 kHz runs of mismatch samples 5 and 6 passed theirs
+at 3.0 and 3.4 times; that was not run through CI. The stops at Q1 decide which rows a
+circuit change may keep, so they come before the gate goes back in.
