@@ -9,15 +9,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure as m  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
 
 F = 2e3
 T = 1 / F
 
 
 def grid(t_end, dt, seed=5):
-    steps = dt * (0.4 + 1.2 * np.random.default_rng(seed).random(int(1.3 * t_end / dt) + 10))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(t[t < t_end - 0.1 * dt], t_end)
+    return records.grid(t_end, dt, seed)
 
 
 def test_sine_reads_twice_its_amplitude():

@@ -9,6 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import measure as m  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
 
 F = 20e3
 W = 2 * math.pi * F
@@ -17,10 +19,7 @@ A = 0.1
 
 
 def grid(t_end, dt, seed=4):
-    """0 to t_end in non-uniform steps between 0.4 and 1.6 dt."""
-    steps = dt * (0.4 + 1.2 * np.random.default_rng(seed).random(int(1.3 * t_end / dt) + 10))
-    t = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(t[t < t_end - 0.1 * dt], t_end)
+    return records.grid(t_end, dt, seed)
 
 
 def line(t, f, dbc, phase=0.7):
