@@ -19,7 +19,7 @@ BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
 # first trim guesses: the expvi bench's VTUNE for the Itune that the ota
 # bench's Gm per Itune needs at 20 and 200 kHz, at each corner
 VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
-               "ss_cold": {20e3: 0.717, 200e3: 0.951},
+               "ss_cold": {20e3: 0.717, 200e3: 0.978},
                "ff_hot": {20e3: 0.527, 200e3: 0.864}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
@@ -41,6 +41,15 @@ RETRY_TMAX = (0.04e-6, 0.0125e-6)
 # after EN, well before READY (32.8 ms after EN at 1 MHz)
 START_BY = 10e-3
 START_PERIODS = 4
+# backward Euler for the start run: its slow edges stopped gear runs at 0.1
+# and 40 ns (design notes D55)
+START_OPTIONS = "maxord=1"
+# tune_lo: f read over this window from the analog RST's fall, which waits
+# for the nodes' common mode: at VTUNE 0.1 V about 10 to 50 times longer
+# than at 2 kHz, so the run lasts TUNE_LO_BY after the sequencer's release
+# and takes the start run's integration
+TUNE_LO_WINDOW = 0.2e-3
+TUNE_LO_BY = 20e-3
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -81,11 +90,13 @@ def circuit_text(run_dir, trial=False):
     return "\n".join(parts)
 
 
-def write_deck(run_dir, name, params, trial=False):
+def write_deck(run_dir, name, params, trial=False, options=""):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     bench = (ROOT / "benches/quadsine_tb.sp").read_text().split("\n", 1)[1]
     lines = [f"* quadsine {name}", f'.include "{header}"', f'.include "{netlist}"', circuit_text(run_dir, trial), bench]
+    if options:
+        lines.append(f".option {options}")
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines.append(".end")
     path = run_dir / f"{name}.sp"
@@ -116,7 +127,7 @@ def stopped_at_small_step(log_text):
     return not others
 
 
-def run(run_dir, name, params, trial=False):
+def run(run_dir, name, params, trial=False, options=""):
     """One ngspice run in its own folder; returns the folder and its accepted
     timepoints. A transient that stops on 'Timestep too small' is run again
     once with a smaller largest step, and says so."""
@@ -129,7 +140,7 @@ def run(run_dir, name, params, trial=False):
             (folder / "ngspice.log").rename(folder / f"ngspice.stopped{attempt}.log")
         for old in ("run.txt", "aux.txt"):
             (folder / old).unlink(missing_ok=True)
-        deck = write_deck(folder, name, params | {"tmax": tmax}, trial)
+        deck = write_deck(folder, name, params | {"tmax": tmax}, trial, options)
         start = time.monotonic()
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -159,6 +170,22 @@ def mismatch_sample():
 def record(folder):
     t, sig = measure.load_wrdata(folder / "run.txt", COLS)
     return t, sig
+
+
+def first_rise(t, x, level, after):
+    """First time after `after` at which x rises through level, interpolated."""
+    return first_fall(t, -x, -level, after)
+
+
+def first_fall(t, x, level, after):
+    """First time after `after` at which x falls through level, interpolated."""
+    idx = np.nonzero((t > after) & (x < level))[0]
+    if len(idx) == 0 or idx[0] == 0:
+        raise ValueError(f"no fall through {level:.4g} after {after:.4g} s")
+    i = idx[0]
+    if x[i - 1] < level:
+        raise ValueError(f"already below {level:.4g} at {after:.4g} s")
+    return t[i - 1] + (t[i] - t[i - 1]) * (x[i - 1] - level) / (x[i - 1] - x[i])
 
 
 def release_frequency(folder, t0, t1):
@@ -248,7 +275,7 @@ def start(args):
     params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": min(period / TMAX_PER_PERIOD, TMAX_CAP),
               "ripple": 0, "vtune": vtune, "t_step": 1, "t_stop": t_check, "n_clk": 1,
               "t_release": t_en + RST_TRIAL}
-    folder, count = run(run_dir, "start", params, trial=True)
+    folder, count = run(run_dir, "start", params, trial=True, options=START_OPTIONS)
     t, s = record(folder)
     try:
         f_read = measure.phase_frequency(t, s["outi_p"] - s["outi_n"], s["outq_p"] - s["outq_n"],
@@ -285,11 +312,24 @@ def tune(args):
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     t_en, t_rel = 10e-6, 10e-6 + RST_LEN
     found = {}
-    for name, vtune, window, tmax in (("lo", 0.1, 0.2e-3, TMAX_CAP), ("hi", 1.0, 20e-6, 0.05e-6)):
-        t_stop = t_rel + window
+    for name, vtune, t_stop, tmax, options in (("lo", 0.1, t_rel + TUNE_LO_BY, TMAX_CAP, START_OPTIONS),
+                                               ("hi", 1.0, t_rel + 20e-6, 0.05e-6, "")):
         folder, _ = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
-                                                   "tmax": tmax})
-        found[name] = release_frequency(folder, t_rel + 2e-6, t_stop)
+                                                   "tmax": tmax}, options=options)
+        t0, t1 = t_rel + 2e-6, t_stop
+        if name == "lo":
+            t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
+            half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+            try:
+                t_open = first_fall(t, aux["rst"], half, first_rise(t, aux["rst"], half, t_en))
+            except ValueError as err:
+                raise SystemExit(f"tune_lo: the analog RST did not fall: {err}")
+            t0, t1 = t_open + 2e-6, t_open + 2e-6 + TUNE_LO_WINDOW
+            if t1 > t_stop:
+                raise SystemExit(f"tune_lo: RST fell at {t_open * 1e3:.3f} ms, too late for the window before "
+                                 f"{t_stop * 1e3:.3f} ms")
+            print(f"# tune_lo: analog RST fell {(t_open - t_en) * 1e3:.4g} ms after EN")
+        found[name] = release_frequency(folder, t0, t1)
         if name == "hi":
             t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
             settled = t > t_rel

@@ -209,9 +209,9 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - At 2 kHz RST falls before the nodes reach VCM; the loop never
        starts.
      - high
-     - None in the circuit yet: a release gate mended tt and ss_cold but
-       its CI run met simulator stops (D54).
-     - start_2k (listed).
+     - Release gate on the nodes' common mode; clamp switched off after
+       release (D54, D55). ff_hot still fails.
+     - start_2k (listed): 3.3, 0.95, 99.8% (CI).
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

@@ -87,3 +87,17 @@ def test_another_fault_is_not_rerun(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
     assert "rerun" not in capsys.readouterr().out
+
+
+def test_options_reach_the_deck_and_its_rerun(tmp_path, monkeypatch):
+    setup_fake(tmp_path, monkeypatch, limit=0.05e-6)
+    folder, _ = osc.run(tmp_path, "start", {"tmax": 0.1e-6}, trial=True, options="maxord=1")
+    deck = (folder / "start.sp").read_text()
+    assert deck.count(".option maxord=1\n") == 1
+    assert deck.rindex(".option maxord=1") > deck.rindex(".option method=gear")
+
+
+def test_no_options_no_extra_line(tmp_path, monkeypatch):
+    setup_fake(tmp_path, monkeypatch, limit=0.5e-6)
+    folder, _ = osc.run(tmp_path, "trial1", {"tmax": 0.1e-6}, trial=True)
+    assert ".option maxord" not in (folder / "trial1.sp").read_text()

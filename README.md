@@ -17,12 +17,14 @@ OTA-C PI loop. A beta multiplier biases the fixed blocks; a SystemVerilog
 sequencer holds the loop in reset for 64 clocks after enable and raises
 READY 32768 clocks later.
 
-The oscillator does not start at the bottom of the tuning range. At 2 kHz
-the sequencer releases the loop before the tuning current has brought the
-integrating nodes to their common mode, the amplitude detector then reads
-no error, and the outputs stay below 1 mVpp. It starts from about 5 kHz
-at the typical corner, 6 kHz at the slow, cold corner and 7 kHz at the
-fast, hot corner (doc/design-notes.md, D54; row start_2k is listed in
+A release gate keeps the loop in reset until the integrating nodes'
+common mode has come up, which at the bottom of the range takes longer
+than the sequencer's count (0.16 ms after EN at 2 kHz, typical corner).
+
+At the fast, hot corner the oscillator does not start at the bottom of
+the tuning range: at the VTUNE of 2 kHz it stays below 0.5 mVpp by 10 ms
+after EN; with the gate alone it started from about 4 kHz there (scratch
+runs; doc/design-notes.md, D54 and D55; row start_2k is listed in
 signoff/pending).
 
 ```
@@ -49,7 +51,7 @@ signoff/pending).
 ## Results
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit 4e40eab, on the schematic (transistors; the
+of .ci/run of the commit that adds the release gate, on the schematic (transistors; the
 detector's schematic without wire loads inside the whole circuit), the
 model row from the real-number model. The full table with every corner
 is written into build/signoff/quadsine/spec/table.md. The drawn detector
@@ -59,35 +61,33 @@ input's at tt, ss_cold and ff_hot, extracted).
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | void (stop) | 203.3 |
-| amplitude at 200 kHz, mVpp | 184 to 216 | 199.7 | 195.7 | 203.2 |
-| THD at 20 kHz, % | at most 1.5 | 0.070 | void (stop) | 0.183 |
-| quadrature error at 20 kHz, deg | at most 3 | 0.018 | void (stop) | 0.74 |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | void (stop) | 0.61 |
-| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | void (stop) | 4.1 |
-| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.3 | 5.5 |
-| supply current at 200 kHz, uA | at most 100 (tt) | 83.9 | | |
-| power-down current, nA | at most 200 | 4.38 | 0.69 | 140.67 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.3 | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.000512 | 0.000422 | 0.409 |
-| f at VTUNE 1.0 V, kHz | at least 200 | 336 | 248 | 447 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 200.6 | 197.8 | 204.0 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 199.5 | 195.6 | 203.5 |
+| THD at 20 kHz, % | at most 1.5 | 0.068 | 0.118 | 0.117 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.008 | 0.006 | 0.041 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | 0.31 | 0.48 |
+| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | 2.3 | 2.9 |
+| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.4 | 5.5 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 84.7 |  |  |
+| power-down current, nA | at most 200 | 4.54 | 0.70 | 149.41 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.5 |  |  |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.687 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 334 | 247 | 444 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
-| model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
-| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 99.94 | void (stop) | 99.998 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
-| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
-| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |
-| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.62 to 0.81 | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.4 to 204.3 (sample 2 void, stop) | | |
+| model against transistors, settling, % (model) | at most 20 (tt) | 0.79 |  |  |
+| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 3.33 | 0.95 | 99.83 |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 195.8 to 207.4 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.14 to 0.67 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.01 to 0.32 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.87 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 (sample 3 void, stop) | | |
 
 "void (stop)": the run reported an ngspice stop ('timestep too small'),
 and the sign-off gives such a run no value even where its rerun at a
-smaller step finished (doc/design-notes.md, D52); those rows are in
-signoff/pending. The CI run took 89 minutes on 8 cores, other simulations
-sharing the cores for its first 35 minutes; the osc2k bench at ss_cold,
-whose first run stopped and whose rerun took 31 minutes, ended last.
+smaller step finished (doc/design-notes.md, D52, D56); that row is in
+signoff/pending.
 
 The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
 periods after release (doc/wake_tt.png, from the osc20k final run at tt
@@ -146,11 +146,14 @@ Things the benches do that a reader must know:
   without d_cosim (benches/seq_trial.sp), with the same transistors as
   the final run. No amplitude is printed unless the final run's f is
   within 2% of the target.
-- Every simulation runs with gear, reltol 1e-4 and abstol 1e-11 (10 pA).
+- Every simulation runs with reltol 1e-4 and abstol 1e-11 (10 pA), and
+  with gear but for the two runs at the bottom of the range below.
   With ngspice's default abstol the whole-circuit runs stopped with
   'timestep too small' at the detector's comparator edges; with 1e-11
-  two of about 50 runs still stop just after EN, and with 1e-10 nearly
-  every run stopped (D44, D46, D52).
+  two to three of about 50 runs still stop, and with 1e-10 nearly every
+  run stopped (D44, D46, D52). A stop is one Newton step that diverges at
+  a fast or regenerative event, after which ngspice's OSDI models start
+  every retry from the diverged values (D56).
   The largest step is a 200th of the period and at most 0.1 us: with
   0.5 us at 20 kHz, or 50 ns at 200 kHz, runs still stopped (D37, D46).
   A transient that stops is run again once, with a largest step of 40 ns
@@ -161,7 +164,11 @@ Things the benches do that a reader must know:
   RST from a source falling 66 us after EN (as the sequencer at 1 MHz)
   and no clock, and prints start_err_pct, the worst error of the
   peak-to-peak amplitude against VREF over the 4 periods before 10 ms
-  after EN.
+  after EN. It runs in backward Euler (maxord = 1): in gear its slow
+  starts stopped at 0.1 us and at 40 ns (D54, D56).
+- At VTUNE 0.1 V the tune bench reads f over 0.2 ms from the analog RST's
+  fall, which waits for the release gate, in a run of 20 ms after the
+  sequencer's release, in backward Euler as osc2k.
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
   f over their last 6; the final run steps VREF 40 periods after release
   at 20 kHz and 60 at 200 kHz.

@@ -2,7 +2,8 @@
 
 quadsine is built from six leaf cells in circuits/, one a file, and two
 levels above them (taco and quadsine) that only wire leaves and hold the
-integrating capacitors, the VCM replica, the reset clamp and the pin logic.
+integrating capacitors, the VCM replica, the reset clamp, the release gate
+and the pin logic.
 Every supply is `vdd vss`. Currents named `ib*` are sourced by the bias
 block's PMOS mirrors into an NMOS diode inside the consumer, and are zero
 in power-down.
@@ -28,7 +29,7 @@ Itune) and the NMOS line `vnt` (a 4u/4u diode).
 | detector | vdd vss en enb rst ibias v1p v1n v2p v2n refh refl hmaxp hmaxn hminp hminn hrefh hrefl cmp | comparator on V2, buffered track/holds of V1's maximum and minimum, reference channels |
 | pi | vdd vss en enb rst vpt vnt vref ibpi vcm hmaxp hmaxn hminp hminn hrefh hrefl refh refl vctl vbal | OTA-C PI biased from Itune, VREF V-I stage |
 | taco (level) | vdd vss en vpt vnt v1p v1n v2p v2n vctl vbal rst rstb vcm | two ota, lossctl, 10 pF per node pair, VCM replica, reset clamp |
-| quadsine (top) | vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready | pin logic, sequencer, blocks |
+| quadsine (top) | vdd vss en clk vtune vref outi_p outi_n outq_p outq_n ready | pin logic, release gate, sequencer, blocks |
 
 ## bias
 
@@ -91,13 +92,20 @@ The 4OTA2C loop: C dV1/dt = +Gm V2, C dV2/dt = -Gm V1, w0 = Gm / C with
 each node sees the same bottom plate. The VCM replica is 0.5 uA in a dense
 NMOS diode (0.35 V at tt). While RST is high, V2 is shorted and V1 is
 clamped at about 20 mV by a 7:4 diode-connected PMOS pair biased from
-Itune. The clamp and the OTAs' common-mode loops settle with the vpt line,
-within the sequencer's reset count at 20 and 200 kHz, so release starts
-from the same state there. At the bottom of the range they do not. At
-2 kHz the vpt line needs about 0.2 ms after EN (tt), RST falls with the
-integrating nodes near vss, the detector holds their followers' levels and
-the PI reads no error, so the oscillator does not start. It starts from
-about 5 kHz at tt, 6 kHz at ss_cold and 7 kHz at ff_hot (D54).
+Itune, which reaches V1 through two NMOS switches opened with RST, so that
+after release the pair's tail, whose off switch leaks a few nA at ff_hot,
+no longer feeds V1. The clamp and the OTAs' common-mode loops settle with
+the vpt line, within the sequencer's reset count from about 10 kHz up but
+only about 0.16 ms after EN at 2 kHz (tt). The release gate in quadsine
+therefore holds RST until the nodes' common mode has come up, so release
+starts with the nodes at VCM at every frequency.
+
+At ff_hot the loop does not start at the bottom of the range. At the
+VTUNE of 2 kHz V2 holds a DC offset of about 2 mV, the loop does not
+rotate and the amplitude stays below 0.5 mVpp by 10 ms after EN, while
+the PI's start steering (vctl - vbal) rises slowly from about 13 mV. With
+the gate alone the loop started from about 4 kHz there (scratch runs,
+D54, D55).
 
 ## detector
 
@@ -172,6 +180,20 @@ power-down. The sequencer runs on vddl behind a PMOS header that is off in
 power-down, and its clear holds until vddl is up. In transient benches the
 sequencer is its RTL in d_cosim (circuits/seq_logic_cosim.sp); in the
 power-down bench it is its gate netlist of the kit's standard cells.
+
+RST reaches the analog through a release gate. Four 0.5u/16u NMOS sense
+devices, their gates on the four integrating nodes, sink against three
+times the current of a like device on vcm, so their common drain falls
+once the nodes' mean is within about 30 mV of vcm (about 2 mV of sigma
+from the five devices' mismatch). A latch holds the release until RST or
+EN_INT falls, so the oscillation's swing on the sense devices cannot reset
+the loop:
+
+    rel = not RST and EN_INT and (cm_ok or rel),  RST_analog = EN_INT and not rel
+
+From about 10 kHz up the nodes settle within the sequencer's count, and
+the analog RST falls with the sequencer's. At the VTUNE of 2 kHz it falls
+0.16, 0.25 and 0.09 ms after EN at tt, ss_cold and ff_hot (osc2k, CI).
 
 The sequencer (rtl/quadsine_seq.sv) has 19 flops: a two-flop
 synchroniser of EN_INT, a run flag, READY and a 15-bit counter shared by

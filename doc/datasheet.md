@@ -19,11 +19,12 @@ build/signoff/quadsine/spec/table.md.
 | OUTI_P/N, OUTQ_P/N | out | analog | V1 and V2, 200 mVpp differential; 0.5 pF each; at VSS in power-down |
 | READY | out | digital | high 32768 clocks after RST ends |
 
-The oscillator does not start at the bottom of the tuning range: at 2 kHz
-the loop is released before the tuning current has brought the integrating
-nodes to their common mode, and the outputs stay below 1 mVpp. It starts
-from about 5 kHz at tt, 6 kHz at ss_cold and 7 kHz at ff_hot (design notes
-D54).
+After EN the sequencer holds RST for 66 clocks and raises READY 32768
+clocks after RST ends. The loop is released when RST ends or, at the bottom
+of the range, once the integrating nodes' common mode has come up (0.16 ms
+after EN at 2 kHz, typical corner). At the fast, hot corner the oscillator
+does not start at 2 kHz; with the gate alone it started from about 4 kHz
+there (scratch runs, design notes D54 and D55).
 
 Default conditions: 1.2 V, 27 C, typical models, 0.5 pF on each output,
 VDD through 1 Ohm, EN, VTUNE and VREF each through 1 kOhm, and CLK
@@ -32,7 +33,7 @@ through 100 Ohm.
 ## Parameters
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit 4e40eab, on the schematic, except the model row
+of .ci/run of the commit that adds the release gate, on the schematic, except the model row
 (real-number model against the transistors). "void (stop)" marks a run
 that reported an ngspice stop and so has no value (design notes D52).
 The sign-off's table with every corner is
@@ -40,28 +41,28 @@ build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| amplitude at 20 kHz, mVpp | 184 to 216 | 200.4 | void (stop) | 203.3 |
-| amplitude at 200 kHz, mVpp | 184 to 216 | 199.7 | 195.7 | 203.2 |
-| THD at 20 kHz, % | at most 1.5 | 0.070 | void (stop) | 0.183 |
-| quadrature error at 20 kHz, deg | at most 3 | 0.018 | void (stop) | 0.74 |
-| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | void (stop) | 0.61 |
-| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | void (stop) | 4.1 |
-| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.3 | 5.5 |
-| supply current at 200 kHz, uA | at most 100 (tt) | 83.9 | | |
-| power-down current, nA | at most 200 | 4.38 | 0.69 | 140.67 |
-| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.3 | | |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.000512 | 0.000422 | 0.409 |
-| f at VTUNE 1.0 V, kHz | at least 200 | 336 | 248 | 447 |
+| amplitude at 20 kHz, mVpp | 184 to 216 | 200.6 | 197.8 | 204.0 |
+| amplitude at 200 kHz, mVpp | 184 to 216 | 199.5 | 195.6 | 203.5 |
+| THD at 20 kHz, % | at most 1.5 | 0.068 | 0.118 | 0.117 |
+| quadrature error at 20 kHz, deg | at most 3 | 0.008 | 0.006 | 0.041 |
+| EN to within 5%, 20 kHz, ms | at most 2 | 0.70 | 0.31 | 0.48 |
+| overshoot after a 5% VREF step, 20 kHz, % | at most 20 | 1.3 | 2.3 | 2.9 |
+| overshoot after a 5% VREF step, 200 kHz, % | at most 20 | 3.6 | 3.4 | 5.5 |
+| supply current at 200 kHz, uA | at most 100 (tt) | 84.7 |  |  |
+| power-down current, nA | at most 200 | 4.54 | 0.70 | 149.41 |
+| spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.5 |  |  |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.687 |
+| f at VTUNE 1.0 V, kHz | at least 200 | 334 | 247 | 444 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
-| model against transistors, settling, % (model) | at most 20 (tt) | 0.62 | | |
-| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 99.94 | void (stop) | 99.998 |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.7 to 205.8 | | |
-| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.81 | | |
-| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.03 to 0.37 | | |
-| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.62 to 0.81 | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.4 to 204.3 (sample 2 void, stop) | | |
+| model against transistors, settling, % (model) | at most 20 (tt) | 0.79 |  |  |
+| amplitude error at the VTUNE of 2 kHz, 10 ms after EN, % | at most 8 (project row) | 3.33 | 0.95 | 99.83 |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 195.8 to 207.4 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.14 to 0.67 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.01 to 0.32 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.87 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 (sample 3 void, stop) | | |
 | passive area (cap_cmim and rsil), um2 | project goal at most 31,000 | 36,155 | | |
 
 The detector alone, drawn and extracted (`signoff run

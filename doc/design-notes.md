@@ -749,3 +749,76 @@ their stops at tt and ss_cold at 1.7 to 2.3 times the accepted
 timepoints, and the 20 kHz runs of mismatch samples 5 and 6 passed theirs
 at 3.0 and 3.4 times; that was not run through CI. The stops at Q1 decide which rows a
 circuit change may keep, so they come before the gate goes back in.
+
+D55. Attempt 2 at the bottom-of-range start (D54): the release gate of
+attempt 1 is back in quadsine.sp, with these changes around it:
+- The reset clamp's 7:4 PMOS pair reaches V1 through two 1u/0.13u NMOS
+  switches driven by RST, so it is cut off after release. At ff, 85 C and
+  1.32 V the tail's off 2u/0.13u switch leaks about 6 nA into the floating
+  tail node, and the pair passed it on as 3.1 and 2.6 nA into v1p and v1n
+  (operating point of the clamp devices alone, scratch deck): unequal
+  currents of the order of Itune at 2 kHz.
+- The start bench runs in backward Euler (maxord = 1), which had passed
+  every stop point tried (D54, D56); at 0.1 us it took 142,000, 137,000
+  and 104,000 accepted timepoints at tt, ss_cold and ff_hot, and no run
+  stopped.
+- tune_lo reads f over 0.2 ms from the analog RST's fall, which at VTUNE
+  0.1 V waits for the gate, in a run of 20 ms after the sequencer's
+  release, in backward Euler as the start bench. Without the gate's wait
+  it read the phase drift of the held reset state (D54).
+- The ss_cold guess for 200 kHz is 0.978 V, the VTUNE that its trim
+  found; with 0.951 V the trim needed a second trial.
+- The loops bench's private copy of taco has the two switches.
+A first run of the whole CI on a side branch read the tune bench's RST
+fall from EN, where the analog RST is still low from power-down, so every
+tune row had no value; and its ss_cold 200 kHz second trial stopped
+('timestep too small', D56) at 15.89 us, with the gate's sense node cml
+falling through its inverter. With the guess above there is one trial.
+Figures of the clean-clone run of .ci/run of the commit that lands it:
+osc2k start_err_pct 3.33% at tt (206.1 to 203.7 mVpp over the last 4
+periods, still settling), 0.95% at ss_cold, 99.83% at ff_hot; osc20k
+meets every row at every corner, its ss_cold final run no longer
+stopping; at VTUNE 0.1 V the analog RST falls 8.47, 17.6 and 0.16 ms
+after EN at tt, ss_cold and ff_hot and f_lo reads 0.036, 0.015 and 0.69
+kHz. The 20 ms tune_lo runs took about 231,000 accepted timepoints each,
+30 minutes of one core. At
+ff_hot the 2 kHz start still fails: V2 holds -1.8 mV of DC offset (-4.7
+mV with the gate alone), vctl - vbal rises from 12.7 to 28 mV by 10 ms and
+the loop does not rotate (f read 0.0016 kHz). The clamp's leakage was one
+part of the ff_hot fault, not the whole of it (attempt 2 of that fault).
+
+D56. Cause of the 'timestep too small' stops at Q1 (D32 to D55), read on
+scratch copies of stopped decks: mismatch sample 2's 200 kHz trim trial of
+the clean-clone run at commit 4e40eab (stops at 10.0841 us after 591
+accepted timepoints), the osc20k final run at ss_cold (12.5 us) and the
+osc2k run at ss_cold (0.322 ms) of that run, and the ss_cold 200 kHz
+second trial of D55. A shared library preloaded into ngspice wrapped the
+PSP model's evaluation and printed the Newton iterates handed to it, and
+trapped invalid floating-point operations (a scratch tool, not in the
+tree). In each, one step's Newton iteration fails to converge and then
+diverges. In sample 2's trial, at 10.0844 us, the iterates on the bias
+cell's Schmitt trigger (okb, sp, sn and the gates they drive) swing
+between 1.11 and 1.24 V, jump to 5.8 V, and before the step's 100
+iterations end reach 3.9e90 V and NaN on 1435 of 1964 unknowns; the PSP
+model raises its first invalid operation after the operating point at that
+step. ngspice then cuts the step by 8 and tries again, but its OSDI
+devices (every MOSFET and rsil) evaluate at the last iterate (ngspice's
+osdiload.c passes CKTrhsOld, as read in its public source), while its
+built-in devices predict from the accepted point. So every retry starts
+from NaN and the step falls to 1e-19 s; the HBT named is only the last
+device that flagged its own limiting. The failing steps sit at
+regenerative or abrupt events: the Schmitt trigger's fold at the bias
+start-up (samples 2 and 3 at 200 kHz), the pin logic with the clock's
+edge inside one 9.4 ns step (osc20k ss_cold at 12.5 us), a limit cycle of
+0.1 mV in the detector's comparator logic (osc2k ss_cold), the release
+gate's inverter (D55). A change of circuit, step or method moves them but
+does not remove them: of six stop points, method = trap passed three and
+stopped at three others (osc20k's tt final run at 175 us, osc2k with the
+gate at tt at 0.167 ms and at ss_cold at 1.46 ms); plain resistors for
+rsil passed five of six; PSP's induced gate noise switched off (swign = 0)
+left the failing run bit for bit the same. The Schmitt trigger alone with
+the same devices, 300 random input ramps and largest steps, never
+stopped. Backward Euler passed every stop point tried, but its numerical
+damping, an equivalent Q of about 1/(w h) (80 at 20 kHz and 0.1 us, 32 at
+200 kHz and 25 ns), rules it out for the amplitude runs; at 2 kHz and 0.1
+us it is about 800.
