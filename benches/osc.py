@@ -17,7 +17,8 @@ import measure  # noqa: E402
 K_DIVIDER = 0.22          # expvi's attenuation k = 22k / (78k + 22k)
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
 # first trim guesses: the expvi bench's VTUNE for the Itune that the ota
-# bench's Gm per Itune needs at 20 and 200 kHz, at each corner
+# bench's Gm per Itune needs at 20 and 200 kHz, at each corner; ss_cold at
+# 200 kHz the VTUNE its trim finds, so that one trial does (design notes D55)
 VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
                "ss_cold": {20e3: 0.717, 200e3: 0.978},
                "ff_hot": {20e3: 0.527, 200e3: 0.864}}
@@ -42,7 +43,7 @@ RETRY_TMAX = (0.04e-6, 0.0125e-6)
 START_BY = 10e-3
 START_PERIODS = 4
 # backward Euler for the start run: its slow edges stopped gear runs at 0.1
-# and 40 ns (design notes D55)
+# and 40 ns (design notes D54, D56)
 START_OPTIONS = "maxord=1"
 # tune_lo: f read over this window from the analog RST's fall, which waits
 # for the nodes' common mode: at VTUNE 0.1 V about 10 to 50 times longer

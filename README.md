@@ -51,7 +51,7 @@ signoff/pending).
 ## Results
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run of the commit that adds the release gate, on the schematic (transistors; the
+of .ci/run at commit 5a2aeba, on the schematic (transistors; the
 detector's schematic without wire loads inside the whole circuit), the
 model row from the real-number model. The full table with every corner
 is written into build/signoff/quadsine/spec/table.md. The drawn detector
@@ -150,7 +150,7 @@ Things the benches do that a reader must know:
   with gear but for the two runs at the bottom of the range below.
   With ngspice's default abstol the whole-circuit runs stopped with
   'timestep too small' at the detector's comparator edges; with 1e-11
-  two to three of about 50 runs still stop, and with 1e-10 nearly every
+  one to three of about 50 runs still stop, and with 1e-10 nearly every
   run stopped (D44, D46, D52). A stop is one Newton step that diverges at
   a fast or regenerative event, after which ngspice's OSDI models start
   every retry from the diverged values (D56).
@@ -174,8 +174,10 @@ Things the benches do that a reader must know:
   at 20 kHz and 60 at 200 kHz.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
-  .ci/run on 8 cores at commit 4e40eab an osc20k bench at tt took 70,743
-  accepted timepoints, an osc200k bench 62,796 and an osc2k bench 100,868.
+  .ci/run on 8 cores at commit 5a2aeba (73 minutes in all) an osc20k
+  bench at tt took 70,951 accepted timepoints, an osc200k bench 62,911, an
+  osc2k bench 141,975 and a tune bench 244,668, most of it its 20 ms
+  tune_lo run (28 minutes of one core).
 
 ## Layout of the repository
 

@@ -33,7 +33,7 @@ through 100 Ohm.
 ## Parameters
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run of the commit that adds the release gate, on the schematic, except the model row
+of .ci/run at commit 5a2aeba, on the schematic, except the model row
 (real-number model against the transistors). "void (stop)" marks a run
 that reported an ngspice stop and so has no value (design notes D52).
 The sign-off's table with every corner is

@@ -774,14 +774,14 @@ fall from EN, where the analog RST is still low from power-down, so every
 tune row had no value; and its ss_cold 200 kHz second trial stopped
 ('timestep too small', D56) at 15.89 us, with the gate's sense node cml
 falling through its inverter. With the guess above there is one trial.
-Figures of the clean-clone run of .ci/run of the commit that lands it:
+Figures of the clean-clone run of .ci/run at commit 5a2aeba:
 osc2k start_err_pct 3.33% at tt (206.1 to 203.7 mVpp over the last 4
 periods, still settling), 0.95% at ss_cold, 99.83% at ff_hot; osc20k
 meets every row at every corner, its ss_cold final run no longer
 stopping; at VTUNE 0.1 V the analog RST falls 8.47, 17.6 and 0.16 ms
 after EN at tt, ss_cold and ff_hot and f_lo reads 0.036, 0.015 and 0.69
 kHz. The 20 ms tune_lo runs took about 231,000 accepted timepoints each,
-30 minutes of one core. At
+28 minutes of one core. At
 ff_hot the 2 kHz start still fails: V2 holds -1.8 mV of DC offset (-4.7
 mV with the gate alone), vctl - vbal rises from 12.7 to 28 mV by 10 ms and
 the loop does not rotate (f read 0.0016 kHz). The clamp's leakage was one
