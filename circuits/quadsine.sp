@@ -48,8 +48,10 @@ xseq clkg en_seq rst_s ready_s vddl vss seq_logic
 * mode is near vcm, which at a few nA of Itune takes longer than RST's count
 * cml: four sense copies of the 0.5u/16u reference against three times its
 * current, falls with the nodes' mean about 30 mV below vcm; 1.4 mV sigma a
-* device (A_VT 3.9 mV um), about 2 mV on that point
+* device (A_VT 3.9 mV um), about 2 mV on that point with the mirror's
 xgr pm vcm vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* mirror 2u/2u: 1.1 mV sigma a device (A_VT 2.2 mV um); xgu and xgpd hold
+* pm high and cml low in power-down
 xgd pm pm vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgu pm en_int vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgc1 cml pm vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -60,6 +62,7 @@ xgs2 cml outi_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68
 xgs3 cml outq_p vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgs4 cml outq_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgpd cml en_intb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* logic at the pin logic's 0.6u/0.3u
 xgo1p cmok cml vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xgo1n cmok cml vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
