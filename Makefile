@@ -3,7 +3,8 @@
 #   make test   set-up, build, the measurements' and the sequencer's tests
 #   make all    build: the sequencer for d_cosim, its gate netlist, the pd bench's probed levels, the detector's layout
 #   make plots  the datasheet's plots in doc/: wake-up from the osc20k run that make main leaves, the detector's layout
-.PHONY: all setup rtl gates probe layout main plots test clean
+#   make ready2k  outside CI: the start at 2 kHz read before READY at each corner, recorded in doc/ready2k.md
+.PHONY: all setup rtl gates probe layout main plots ready2k test clean
 
 all: rtl gates probe layout
 
@@ -37,6 +38,12 @@ main: setup all
 	signoff sim signoff/quadsine.toml osc20k --corner tt --samples 0
 	mkdir -p build/plots
 	python3 doc/plot_wake.py $(WAKE_RUN) build/plots/wake_tt.png $(WAKE_TITLE)
+
+READY2K := signoff sim long/quadsine_ready.toml osc2k --corner tt,ss_cold,ff_hot -j 3
+
+ready2k: setup all
+	-$(READY2K)
+	python3 scripts/record_ready.py build/signoff/quadsine_ready.sim.osc2k/spec doc/ready2k.md --command "$(READY2K)"
 
 plots: layout
 	python3 doc/plot_wake.py $(WAKE_RUN) doc/wake_tt.png $(WAKE_TITLE)

@@ -38,10 +38,17 @@ TRIAL_NEAR = 0.2          # |ln(f / target)| that one trial corrects to within 1
 # largest step of the rerun of a transient that stopped on 'Timestep too
 # small': the first of these below the run's own (design notes D35, D46)
 RETRY_TMAX = (0.04e-6, 0.0125e-6)
-# start run: the amplitude read over the last periods before this time
-# after EN, well before READY (32.8 ms after EN at 1 MHz)
-START_BY = 10e-3
+# start run: the amplitude read over the last periods before READY, which
+# rises N_READY clocks of 1 MHz after RST falls, 66 clocks after EN
+N_READY = 32768
+START_BY = RST_TRIAL + N_READY * 1e-6
 START_PERIODS = 4
+# start run's VTUNE at 2 kHz, placed from f read in scratch start runs
+# (design notes D57): the law from the 20 kHz guess ran 11% and 8% low at
+# ss_cold and ff_hot; a run whose f before READY lies outside 1 to
+# START_BAND times the target fails the bench
+VTUNE_START = {2e3: {"tt": 0.370, "ss_cold": 0.504, "ff_hot": 0.22}}
+START_BAND = 1.1
 # backward Euler for the start run: its slow edges stopped gear runs at 0.1
 # and 40 ns (design notes D54, D56)
 START_OPTIONS = "maxord=1"
@@ -259,40 +266,70 @@ def osc(args):
     return status
 
 
+def start_band(f_read, f_target, vtune, temp_c):
+    """'in' when f_read lies from f_target to START_BAND times it; 'still'
+    when the pair turns at under half f_target, so there is no oscillation
+    to place; else why not, with the VTUNE the law gives for the band's middle."""
+    if not math.isfinite(f_read):
+        raise ValueError(f"f read is not a frequency: {f_read}")
+    if f_target <= f_read <= START_BAND * f_target:
+        return "in"
+    if abs(f_read) < f_target / 2:
+        return "still"
+    aim = next_vtune(vtune, f_read, f_target * (1 + START_BAND) / 2, temp_c)
+    return (f"f = {f_read / 1e3:.4g} kHz lies outside {f_target / 1e3:.4g} to "
+            f"{START_BAND * f_target / 1e3:.4g} kHz; the law gives vtune {aim:.4g} V")
+
+
 def start(args):
-    """The whole circuit from EN at the VTUNE of args.f: VTUNE from the
-    20 kHz guess by the exponential law, with no trim, and the sequencer's
-    RST from a source, falling 66 us after EN as at 1 MHz. Prints the worst
-    amplitude error against VREF over the last periods before START_BY."""
+    """The whole circuit from EN at the VTUNE of VTUNE_START, and the
+    sequencer's RST from a source, falling 66 us after EN as at 1 MHz.
+    Prints f and the worst amplitude error against VREF over the last
+    periods before READY; a run whose f lies outside the band fails."""
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if args.f not in VTUNE_START or corner not in VTUNE_START[args.f]:
+        raise SystemExit(f"start: no VTUNE for {args.f:g} Hz at corner {corner}")
+    vtune = VTUNE_START[args.f][corner]
     vref = 0.2
     period = 1.0 / args.f
     t_en = 10e-6
-    guess = VTUNE_GUESS.get(corner, VTUNE_GUESS["tt"])[20e3]
-    vtune = next_vtune(guess, 20e3, args.f, temp)
     t_check = t_en + START_BY
     params = {"vrefv": vref, "vstep": vref, "t_en": t_en, "tmax": min(period / TMAX_PER_PERIOD, TMAX_CAP),
               "ripple": 0, "vtune": vtune, "t_step": 1, "t_stop": t_check, "n_clk": 1,
               "t_release": t_en + RST_TRIAL}
     folder, count = run(run_dir, "start", params, trial=True, options=START_OPTIONS)
     t, s = record(folder)
+    print(f"vtune_v = {vtune:.6g}")
+    print(f"# timepoints: bench {count}")
+    ta, aux = measure.load_wrdata(folder / "aux.txt", AUX)
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    try:
+        t_open = first_fall(ta, aux["rst"], half, first_rise(ta, aux["rst"], half, t_en))
+        print(f"# analog RST fell {(t_open - t_en) * 1e3:.4g} ms after EN")
+    except ValueError as err:
+        print(f"# analog RST: no fall read ({err})")
     try:
         f_read = measure.phase_frequency(t, s["outi_p"] - s["outi_n"], s["outq_p"] - s["outq_n"],
                                          t_check - START_PERIODS * period, t_check)
-        print(f"# f over the last {START_PERIODS} periods: {f_read / 1e3:.4g} kHz")
     except ValueError as err:
+        f_read = None
         print(f"# f over the last {START_PERIODS} periods: not read ({err})")
+    if f_read is not None:
+        print(f"f_start_khz = {f_read / 1e3:.6g}")
+        band = start_band(f_read, args.f, vtune, temp)
+        if band == "still":
+            print(f"# the pair does not oscillate: it turns at under half of {args.f / 1e3:.4g} kHz")
+        elif band != "in":
+            raise SystemExit(f"start: {band}")
     pp = {}
     for name, x in (("I", s["outi_p"] - s["outi_n"]), ("Q", s["outq_p"] - s["outq_n"])):
         pp[name] = measure.period_vpp(t, x, t_check, period, START_PERIODS)
         print(f"# {name}: Vpp over the last {START_PERIODS} periods "
               + ", ".join(f"{v * 1e3:.4g}" for v in pp[name]) + " mV")
     worst = max(measure.amp_err_pct(i, q, vref) for i, q in zip(pp["I"], pp["Q"]))
-    print(f"vtune_v = {vtune:.6g}")
     print(f"start_err_pct = {worst:.6g}")
-    print(f"# timepoints: bench {count}")
     return 0
 
 
