@@ -210,8 +210,9 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        starts.
      - high
      - Release gate on the nodes' common mode; clamp switched off after
-       release (D54, D55). ff_hot still fails.
-     - start_2k (listed): 3.3, 0.95, 99.8% (CI).
+       release (D54, D55). ff_hot starts later; start run placed at 2 to
+       2.2 kHz, read before READY (D57).
+     - start_2k: 0.70, 2.10, 1.80% before READY (make ready2k).
    * - S1
      - Wake-up could release a silent loop: a stale held amplitude above
        VREF would command damping.

@@ -100,12 +100,11 @@ only about 0.16 ms after EN at 2 kHz (tt). The release gate in quadsine
 therefore holds RST until the nodes' common mode has come up, so release
 starts with the nodes at VCM at every frequency.
 
-At ff_hot the loop does not start at the bottom of the range. At the
-VTUNE of 2 kHz V2 holds a DC offset of about 2 mV, the loop does not
-rotate and the amplitude stays below 0.5 mVpp by 10 ms after EN, while
-the PI's start steering (vctl - vbal) rises slowly from about 13 mV. With
-the gate alone the loop started from about 4 kHz there (scratch runs,
-D54, D55).
+At ff_hot the loop starts later at the bottom of the range, because the
+PI's start steering (vctl - vbal) rises slowly from about 13 mV. At
+VTUNE 0.22 V it was within 5% of 200 mVpp from 9 ms after EN in scratch
+runs (D57), and at 2.15 kHz it is within 1.8% of VREF over the 4 periods
+before READY (osc2k, `make ready2k`).
 
 ## detector
 
@@ -192,8 +191,8 @@ the loop:
     rel = not RST and EN_INT and (cm_ok or rel),  RST_analog = EN_INT and not rel
 
 From about 10 kHz up the nodes settle within the sequencer's count, and
-the analog RST falls with the sequencer's. At the VTUNE of 2 kHz it falls
-0.16, 0.25 and 0.09 ms after EN at tt, ss_cold and ff_hot (osc2k, CI).
+the analog RST falls with the sequencer's. At 2 kHz it falls 0.16,
+0.22 and 0.08 ms after EN at tt, ss_cold and ff_hot (osc2k, `make ready2k`).
 
 The sequencer (rtl/quadsine_seq.sv) has 19 flops: a two-flop
 synchroniser of EN_INT, a run flag, READY and a 15-bit counter shared by

@@ -822,3 +822,30 @@ stopped. Backward Euler passed every stop point tried, but its numerical
 damping, an equivalent Q of about 1/(w h) (80 at 20 kHz and 0.1 us, 32 at
 200 kHz and 25 ns), rules it out for the amplitude runs; at 2 kHz and 0.1
 us it is about 800.
+
+D57. The start at the bottom of the range is read before READY. The
+specification asks the amplitude regulated when READY rises, 66 + 32768
+clocks of 1 MHz after EN (32.83 ms); the 10 ms of the former row was no
+requirement. The ff_hot start run of D55 lay below the range: the law
+from the 20 kHz guess gave 0.204 V, which ran at about 1.85 kHz. Scratch
+start runs to 10 ms after EN (signoff sim signoff/quadsine.toml osc2k,
+commit 1ee1933) read f over their last 4 periods at the law's VTUNE:
+2.066 kHz at tt (0.370 V), 1.779 kHz at ss_cold (0.489 V). At ff_hot,
+trapezoidal scratch runs of the same circuit read 1.85, 1.95 and 2.08 kHz
+at 0.204, 0.212 and 0.22 V (2.14 kHz once regulated); at 0.22 V the loop
+came up about 5 ms after EN and stayed within 5% of 200 mVpp from 9 to 11
+ms. So the start run takes 0.370, 0.504 and 0.22 V at tt, ss_cold and
+ff_hot, prints f over the 4 periods before READY and fails a run whose f
+lies outside 2 to 2.2 kHz. Those 10 ms runs took 2151 and 2311 s for
+137,418 and 141,975 accepted timepoints (one core each, three runs at
+once), so a run to READY, 3.3 times as long, costs hours of one core at
+the 0.1 us step and stands outside CI: the row start_2k moved to
+long/quadsine_ready.toml, which `make ready2k` runs with signoff sim,
+and scripts/record_ready.py writes its figures into doc/ready2k.md.
+`make ready2k` at commit 22ed906 (the three corners at once, beside a
+clean-clone run of .ci/run): f over the 4 periods before READY 2.061,
+2.068 and 2.155 kHz, start_err_pct 0.70, 2.10 and 1.80% (198.6, 195.8
+and 196.4 mVpp of I) at tt, ss_cold and ff_hot, the analog RST falling
+0.16, 0.22 and 0.08 ms after EN; 459,319, 459,556 and 422,612 accepted
+timepoints, 11,802, 11,779 and 10,810 s. The row is met at every corner
+and left signoff/pending.
