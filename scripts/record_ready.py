@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/ready2k.md from the spec folder of `signoff sim
-long/quadsine_ready.toml osc2k`: the row's table and, for each corner, what
-the start run printed. A corner with no value is written as such, with the
-last line of its log, and makes the exit status 1."""
+"""doc/ready2k.md from the spec folder of `signoff sim long/quadsine_ready.toml osc2k`."""
 import argparse
 import csv
 import pathlib
@@ -38,11 +35,15 @@ def corner_line(corner, values, log):
             got[key] = "not read"
         else:
             float(got[key])
+    for key in ("vpp_i", "vpp_q"):
+        [float(v) for v in got[key].split(",")]
     return (f"| {corner} | {values[corner]:.4g} | {got['vtune']} | {got['f']} | {got['rst']} | "
             f"{got['vpp_i']} | {got['vpp_q']} | {int(got['points']):,} |"), True
 
 
 def main():
+    """The row's table and each corner's printed figures; a corner with no
+    value is written with the last line of its log and makes the exit 1."""
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("spec", type=pathlib.Path, help="the sim's spec folder")
     parser.add_argument("out", type=pathlib.Path)

@@ -73,3 +73,12 @@ def test_a_foreign_row_fails(tmp_path):
     with open(spec / "values.csv", "a") as f:
         f.write("amp_20k,tt,200,mVpp,schematic\n")
     assert record(spec, tmp_path / "out.md").returncode != 0
+
+
+def test_a_garbled_vpp_list_fails(tmp_path):
+    spec = copy(tmp_path)
+    log = spec / "osc2k/ff_hot/command.log"
+    log.write_text(log.read_text().replace("203, 202, 202, 202 mV", "203, 2o2, 202, 202 mV"))
+    done = record(spec, tmp_path / "out.md")
+    assert done.returncode != 0
+    assert not (tmp_path / "out.md").exists()

@@ -848,4 +848,7 @@ clean-clone run of .ci/run): f over the 4 periods before READY 2.061,
 and 196.4 mVpp of I) at tt, ss_cold and ff_hot, the analog RST falling
 0.16, 0.22 and 0.08 ms after EN; 459,319, 459,556 and 422,612 accepted
 timepoints, 11,802, 11,779 and 10,810 s. The row is met at every corner
-and left signoff/pending.
+and left signoff/pending. In the clean-clone run of .ci/run at 22ed906,
+beside those three runs (11 ngspice runs on 8 cores), the tune bench took
+4,985 s at tt against its 90 minutes; in the run of 5a2aeba its tune_lo
+took 28 minutes.
