@@ -16,19 +16,21 @@ import measure  # noqa: E402
 
 K_DIVIDER = 0.22          # expvi's attenuation k = 22k / (78k + 22k)
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
-# first trim guesses: the expvi bench's VTUNE for the Itune that the ota
-# bench's Gm per Itune needs at 20 and 200 kHz, at each corner; ss_cold at
-# 200 kHz the VTUNE its trim finds, so that one trial does (design notes D55)
-VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
-               "ss_cold": {20e3: 0.717, 200e3: 0.978},
-               "ff_hot": {20e3: 0.527, 200e3: 0.864}}
+# VTUNE of a corner's final run and of a mismatch sample's first trim
+# trial: what the trim trials found at each corner (design notes D58);
+# measure.osc voids a run whose f lies over 2% from the target
+VTUNE_TRIM = {"tt": {20e3: 0.647051, 200e3: 0.932612},
+              "ss_cold": {20e3: 0.735949, 200e3: 0.978354},
+              "ff_hot": {20e3: 0.533459, 200e3: 0.873835}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
 # periods from release to the end of a trial (design notes D28, D38)
 TRIAL_SETTLED = {20e3: 16, 200e3: 24}
-# periods from release to the final run's VREF step: its 20-cycle settled
-# window must start after the slowest mismatch sample has settled (D38, D44)
-STEP_AFTER = {20e3: 40, 200e3: 60}
+# periods from release to the final run's VREF step: its settled window of
+# SETTLED_CYCLES must start after the slowest mismatch sample has settled
+# (D38, D44, D58)
+STEP_AFTER = {20e3: 30, 200e3: 50}
+SETTLED_CYCLES = 10
 # largest step: a 200th of the period, at most 0.1 us (design notes D37, D46)
 TMAX_CAP = 0.1e-6
 TMAX_PER_PERIOD = 200
@@ -55,9 +57,11 @@ START_OPTIONS = "maxord=1"
 # tune_lo: f read over this window from the analog RST's fall, which waits
 # for the nodes' common mode: at VTUNE 0.1 V about 10 to 50 times longer
 # than at 2 kHz, so the run lasts TUNE_LO_BY after the sequencer's release
-# and takes the start run's integration
+# and takes the start run's integration; under 1 kHz its largest step is
+# TUNE_LO_TMAX (a 1000th of the period or less)
 TUNE_LO_WINDOW = 0.2e-3
 TUNE_LO_BY = 20e-3
+TUNE_LO_TMAX = 1e-6
 COLS = ["outi_p", "outi_n", "outq_p", "outq_n", "idd", "cmp"]
 AUX = ["rst", "c1", "c2", "vctl", "vbal", "en_int", "ready", "vdd", "clk"]
 
@@ -206,7 +210,7 @@ def release_frequency(folder, t0, t1):
 
 def times(f_target):
     """EN, release, VREF step, stop and the largest step for a target frequency.
-    The settled figures take the 20 cycles before the step, which comes
+    The settled figures take the SETTLED_CYCLES before the step, which comes
     STEP_AFTER periods after release; 15 periods after the step show its
     overshoot."""
     period = 1.0 / f_target
@@ -225,13 +229,15 @@ def osc(args):
     t_en, t_rel, t_step, t_stop, tmax = times(args.f)
     base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "tmax": tmax,
             "ripple": 0.05 if args.ripple else 0}
-    vtune = VTUNE_GUESS.get(os.environ.get("SIGNOFF_CORNER", "tt"), VTUNE_GUESS["tt"])[args.f]
+    vtune = VTUNE_TRIM.get(os.environ.get("SIGNOFF_CORNER", "tt"), VTUNE_TRIM["tt"])[args.f]
+    sample = mismatch_sample()
     spent = 0
 
-    # trials: f over their last periods, once the amplitude has settled;
-    # a second trial only when the first lands far from the target
+    # a mismatch sample's trials: f over their last periods, once the
+    # amplitude has settled; a second trial only when the first lands far
+    # from the target
     t_trial = t_rel + TRIAL_SETTLED[args.f] * period
-    for trial in range(1, 3):
+    for trial in range(1, 3 if sample else 1):
         folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
                                                               "n_clk": 1, "t_release": t_en + RST_TRIAL,
                                                               "ripple": 0}, trial=True)
@@ -249,17 +255,21 @@ def osc(args):
         t_spur = t_rel + SPUR_PERIODS * period
         final = {"t_step": 1, "t_stop": t_spur}
         window = ["--t-end", str(t_spur)]
-    elif mismatch_sample():
+    elif sample:
         final = {"t_step": 1, "t_stop": t_step}
         window = ["--t-end", str(t_step)]
     else:
         final = {"t_step": t_step, "t_stop": t_stop}
         window = ["--t-step", str(t_step), "--t-end", str(t_stop)]
-    cmd = [sys.executable, "-m", "measure.osc", "--cols", ",".join(COLS),
-           "--vref-mv", str(vref * 1e3), "--t-en", str(t_en), *window, "--f0", str(args.f)]
+    cmd = [sys.executable, "-m", "measure.osc", "--cols", ",".join(COLS), "--vref-mv", str(vref * 1e3),
+           "--t-en", str(t_en), *window, "--f0", str(args.f), "--cycles", str(SETTLED_CYCLES)]
     if args.ripple:
         cmd += ["--spur"]
-    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
+    # a sample's final run takes the trials' RST from a source: the
+    # sequencer in d_cosim draws no mismatch (the corners run it)
+    if sample:
+        final |= {"n_clk": 1, "t_release": t_en + RST_TRIAL}
+    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final, trial=sample)
     spent += count
     status = measure_run(cmd, folder)[0]
     print(f"# timepoints: bench {spent}")
@@ -347,13 +357,18 @@ def measure_run(cmd, folder):
 
 
 def tune(args):
+    """f at both ends of the VTUNE range and the converter's least Vce. The
+    20 ms run at the low end takes the sequencer's RST from a source,
+    falling 66 us after EN as at 1 MHz; the high end runs the sequencer."""
     run_dir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     t_en, t_rel = 10e-6, 10e-6 + RST_LEN
     found = {}
-    for name, vtune, t_stop, tmax, options in (("lo", 0.1, t_rel + TUNE_LO_BY, TMAX_CAP, START_OPTIONS),
-                                               ("hi", 1.0, t_rel + 20e-6, 0.05e-6, "")):
-        folder, _ = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en,
-                                                   "tmax": tmax}, options=options)
+    lo = {"tmax": TUNE_LO_TMAX, "n_clk": 1, "t_release": t_en + RST_TRIAL}
+    for name, vtune, t_stop, params, trial, options in (
+            ("lo", 0.1, t_rel + TUNE_LO_BY, lo, True, START_OPTIONS),
+            ("hi", 1.0, t_rel + 20e-6, {"tmax": 0.05e-6}, False, "")):
+        folder, _ = run(run_dir, f"tune_{name}", {"vtune": vtune, "t_step": 1, "t_stop": t_stop, "t_en": t_en}
+                        | params, trial=trial, options=options)
         t0, t1 = t_rel + 2e-6, t_stop
         if name == "lo":
             t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
@@ -387,7 +402,7 @@ def powerup(args):
     early, seen, spans = 0, 1, []
     for name, ramp in (("ramp10u", 10e-6), ("ramp1m", 1e-3)):
         t_stop = ramp + 150e-6
-        folder, _ = run(run_dir, name, {"vtune": VTUNE_GUESS["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
+        folder, _ = run(run_dir, name, {"vtune": VTUNE_TRIM["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
                                          "en_tied": 1, "tmax": TMAX_CAP, "t_en": 0, "n_clk": int(ramp / 1e-6) + 90})
         t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
         ready_hi = aux["ready"] > aux["vdd"] / 2
