@@ -16,21 +16,39 @@ import measure  # noqa: E402
 
 K_DIVIDER = 0.22          # expvi's attenuation k = 22k / (78k + 22k)
 BOLTZMANN_Q = 8.617333e-5  # k/q in V/K
-# VTUNE of a corner's final run and of a mismatch sample's first trim
-# trial: what the trim trials found at each corner (design notes D58);
-# measure.osc voids a run whose f lies over 2% from the target
-VTUNE_TRIM = {"tt": {20e3: 0.647051, 200e3: 0.932612},
-              "ss_cold": {20e3: 0.735949, 200e3: 0.978354},
-              "ff_hot": {20e3: 0.533459, 200e3: 0.873835}}
+# first trim guesses: the expvi bench's VTUNE for the Itune that the ota
+# bench's Gm per Itune needs at 20 and 200 kHz, at each corner; ss_cold at
+# 200 kHz the VTUNE its trim finds, so that one trial does (design notes D55)
+VTUNE_GUESS = {"tt": {20e3: 0.641, 200e3: 0.921},
+               "ss_cold": {20e3: 0.717, 200e3: 0.978},
+               "ff_hot": {20e3: 0.527, 200e3: 0.864}}
+# VTUNE of the final runs: what the trim trials found at each corner and for
+# each mismatch sample by its seed, as they computed it, so that the final
+# runs take those runs' steps (design notes D58); a run with no entry is
+# trimmed by trials from VTUNE_GUESS, and measure.osc voids a final run
+# whose f lies over 2% from the target
+VTUNE_TRIM = {"tt": {20e3: 0.6470509296763748, 200e3: 0.9326117694485945},
+              "ss_cold": {20e3: 0.7359486852469448, 200e3: 0.9783537347073604},
+              "ff_hot": {20e3: 0.5334586736051566, 200e3: 0.8738351323183762}}
+VTUNE_SAMPLE = {20e3: {1: 0.6412791764566625, 2: 0.6383213425021227, 3: 0.6614138550192123,
+                       4: 0.6387077125179025, 5: 0.6519385330967242, 6: 0.6494727294458795,
+                       7: 0.654388930607286, 8: 0.6464907706122575},
+                200e3: {1: 0.9258951291802654, 2: 0.9242671415787238, 3: 0.9485249561801,
+                        4: 0.9233721265898308, 5: 0.9369246853570414, 6: 0.9354293470127494,
+                        7: 0.9396679628543112, 8: 0.932531426460194}}
 RST_LEN = 70e-6           # 66 clocks of 1 MHz after EN_INT, and margin
 RST_TRIAL = 66e-6         # RST's length in the trials
 # periods from release to the end of a trial (design notes D28, D38)
 TRIAL_SETTLED = {20e3: 16, 200e3: 24}
-# periods from release to the final run's VREF step: its settled window of
-# SETTLED_CYCLES must start after the slowest mismatch sample has settled
-# (D38, D44, D58)
-STEP_AFTER = {20e3: 30, 200e3: 50}
-SETTLED_CYCLES = 10
+# periods from release to the final run's VREF step, whose settled window
+# takes the SETTLED_CYCLES before it (D38, D44, D48); a mismatch sample's
+# run has no step and ends SAMPLE_PERIODS after release, its window the
+# SAMPLE_CYCLES before, which start after the slowest sample has settled
+# (D58)
+STEP_AFTER = {20e3: 40, 200e3: 60}
+SETTLED_CYCLES = 20
+SAMPLE_PERIODS = {20e3: 30, 200e3: 50}
+SAMPLE_CYCLES = 10
 # largest step: a 200th of the period, at most 0.1 us (design notes D37, D46)
 TMAX_CAP = 0.1e-6
 TMAX_PER_PERIOD = 200
@@ -174,9 +192,15 @@ def run(run_dir, name, params, trial=False, options=""):
     return folder, accepted + stopped
 
 
-def mismatch_sample():
-    """True when the sign-off's model header draws mismatch (a sample run)."""
-    return "_mismatch" in pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+def sample_seed(header_text):
+    """The seed of a model header that draws mismatch, None for one that
+    does not; a mismatch header without one seed fails."""
+    if "_mismatch" not in header_text:
+        return None
+    seeds = re.findall(r"^\.option\b.*\bseed=(\S+)", header_text, re.M | re.I)
+    if len(seeds) != 1 or not seeds[0].isdigit():
+        raise ValueError(f"a mismatch header needs one '.option seed=N', found {seeds}")
+    return int(seeds[0])
 
 
 def record(folder):
@@ -229,24 +253,27 @@ def osc(args):
     t_en, t_rel, t_step, t_stop, tmax = times(args.f)
     base = {"vrefv": vref, "vstep": vref * 1.05, "t_en": t_en, "tmax": tmax,
             "ripple": 0.05 if args.ripple else 0}
-    vtune = VTUNE_TRIM.get(os.environ.get("SIGNOFF_CORNER", "tt"), VTUNE_TRIM["tt"])[args.f]
-    sample = mismatch_sample()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    seed = sample_seed(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    vtune = VTUNE_TRIM.get(corner, {}).get(args.f) if seed is None else VTUNE_SAMPLE[args.f].get(seed)
     spent = 0
 
-    # a mismatch sample's trials: f over their last periods, once the
-    # amplitude has settled; a second trial only when the first lands far
-    # from the target
-    t_trial = t_rel + TRIAL_SETTLED[args.f] * period
-    for trial in range(1, 3 if sample else 1):
-        folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
-                                                              "n_clk": 1, "t_release": t_en + RST_TRIAL,
-                                                              "ripple": 0}, trial=True)
-        spent += count
-        f_now = release_frequency(folder, t_trial - TRIAL_READ * period, t_trial)
-        print(f"# trial {trial}: vtune = {vtune:.5f} V, f = {f_now / 1e3:.4f} kHz")
-        vtune = next_vtune(vtune, f_now, args.f, temp)
-        if abs(math.log(f_now / args.f)) < TRIAL_NEAR:
-            break
+    # trials, for a run with no VTUNE on record: f over their last periods,
+    # once the amplitude has settled; a second trial only when the first
+    # lands far from the target
+    if vtune is None:
+        vtune = VTUNE_GUESS.get(corner, VTUNE_GUESS["tt"])[args.f]
+        t_trial = t_rel + TRIAL_SETTLED[args.f] * period
+        for trial in range(1, 3):
+            folder, count = run(run_dir, f"trial{trial}", base | {"vtune": vtune, "t_step": 1, "t_stop": t_trial,
+                                                                  "n_clk": 1, "t_release": t_en + RST_TRIAL,
+                                                                  "ripple": 0}, trial=True)
+            spent += count
+            f_now = release_frequency(folder, t_trial - TRIAL_READ * period, t_trial)
+            print(f"# trial {trial}: vtune = {vtune:.5f} V, f = {f_now / 1e3:.4f} kHz")
+            vtune = next_vtune(vtune, f_now, args.f, temp)
+            if abs(math.log(f_now / args.f)) < TRIAL_NEAR:
+                break
     print(f"vtune_v = {vtune:.6g}")
 
     # the ripple run and a mismatch sample have no step: no row of theirs
@@ -255,21 +282,18 @@ def osc(args):
         t_spur = t_rel + SPUR_PERIODS * period
         final = {"t_step": 1, "t_stop": t_spur}
         window = ["--t-end", str(t_spur)]
-    elif sample:
-        final = {"t_step": 1, "t_stop": t_step}
-        window = ["--t-end", str(t_step)]
+    elif seed is not None:
+        t_end = t_rel + SAMPLE_PERIODS[args.f] * period
+        final = {"t_step": 1, "t_stop": t_end}
+        window = ["--t-end", str(t_end), "--cycles", str(SAMPLE_CYCLES)]
     else:
         final = {"t_step": t_step, "t_stop": t_stop}
-        window = ["--t-step", str(t_step), "--t-end", str(t_stop)]
+        window = ["--t-step", str(t_step), "--t-end", str(t_stop), "--cycles", str(SETTLED_CYCLES)]
     cmd = [sys.executable, "-m", "measure.osc", "--cols", ",".join(COLS), "--vref-mv", str(vref * 1e3),
-           "--t-en", str(t_en), *window, "--f0", str(args.f), "--cycles", str(SETTLED_CYCLES)]
+           "--t-en", str(t_en), *window, "--f0", str(args.f)]
     if args.ripple:
         cmd += ["--spur"]
-    # a sample's final run takes the trials' RST from a source: the
-    # sequencer in d_cosim draws no mismatch (the corners run it)
-    if sample:
-        final |= {"n_clk": 1, "t_release": t_en + RST_TRIAL}
-    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final, trial=sample)
+    folder, count = run(run_dir, "final", base | {"vtune": vtune} | final)
     spent += count
     status = measure_run(cmd, folder)[0]
     print(f"# timepoints: bench {spent}")
@@ -402,7 +426,7 @@ def powerup(args):
     early, seen, spans = 0, 1, []
     for name, ramp in (("ramp10u", 10e-6), ("ramp1m", 1e-3)):
         t_stop = ramp + 150e-6
-        folder, _ = run(run_dir, name, {"vtune": VTUNE_TRIM["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
+        folder, _ = run(run_dir, name, {"vtune": VTUNE_GUESS["tt"][20e3], "t_step": 1, "t_stop": t_stop, "t_ramp": ramp,
                                          "en_tied": 1, "tmax": TMAX_CAP, "t_en": 0, "n_clk": int(ramp / 1e-6) + 90})
         t, aux = measure.load_wrdata(folder / "aux.txt", AUX)
         ready_hi = aux["ready"] > aux["vdd"] / 2

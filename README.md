@@ -150,11 +150,15 @@ Things the benches do that a reader must know:
 - The pd bench reads the supply current of each block through a copy of
   taco and quadsine with a 0 V source in each block's supply
   (benches/supply_probe.py, made by `make all`).
-- VTUNE is trimmed to the target frequency by trial runs that read f once
-  the amplitude has settled; trials take RST from a source and run
-  without d_cosim (benches/seq_trial.sp), with the same transistors as
-  the final run. No amplitude is printed unless the final run's f is
-  within 2% of the target.
+- A corner's final run takes the VTUNE that trim trials found at that
+  corner (VTUNE_TRIM in benches/osc.py), with the sequencer in d_cosim.
+  A mismatch sample, whose f moved by -12 to +8% at the typical VTUNE, is
+  trimmed first by trial runs that read f once the amplitude has
+  settled. Trials and a sample's final run take RST from a source
+  falling 66 us after EN and run without d_cosim (benches/seq_trial.sp),
+  with the same transistors; the sequencer in d_cosim draws no mismatch.
+  No amplitude is printed unless the final run's f is within 2% of the
+  target.
 - Every simulation runs with reltol 1e-4 and abstol 1e-11 (10 pA), and
   with gear but for the two runs at the bottom of the range below.
   With ngspice's default abstol the whole-circuit runs stopped with
@@ -180,10 +184,12 @@ Things the benches do that a reader must know:
   `make ready2k` runs it at the three corners and writes doc/ready2k.md.
 - At VTUNE 0.1 V the tune bench reads f over 0.2 ms from the analog RST's
   fall, which waits for the release gate, in a run of 20 ms after the
-  sequencer's release, in backward Euler as osc2k.
+  sequencer's release, in backward Euler as osc2k, with RST from a
+  source and a largest step of 1 us (f is under 1 kHz there).
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
-  f over their last 6; the final run steps VREF 40 periods after release
-  at 20 kHz and 60 at 200 kHz.
+  f over their last 6; the final run steps VREF 30 periods after release
+  at 20 kHz and 50 at 200 kHz, and the settled figures take the 10 cycles
+  before the step.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
   .ci/run on 8 cores at commit 5a2aeba (73 minutes in all) an osc20k
