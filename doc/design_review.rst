@@ -146,6 +146,9 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
      - high
      - Clock of 72 periods, no B-source in the bench, no time limit on a
        run, trials from a source-driven RST reading f once settled.
+       CI over 120 minutes: final runs at the VTUNE the trims found, no
+       trials; tune_lo without clock, 1 us step; samples end earlier
+       (D58).
      - Accepted timepoints of every run, printed by CI. With the largest
        step at 0.1 us (design-notes D37) every corner's run finished in
        the CI run of commit 8870210; mismatch sample 5's 20 kHz trim
@@ -155,7 +158,8 @@ run; "CI" is ``signoff run signoff/quadsine.toml`` as .ci/run calls it.
        stop is rarer (D39); every stop dumped falls on the detector's
        comparator edge or a clock edge, a logic supply behind a header
        made them frequent (D43), and the CI run of commit d94b803 still
-       voids mismatch samples 2, 3 and 6 at 20 kHz (D44).
+       voids mismatch samples 2, 3 and 6 at 20 kHz (D44). The CI run of
+       commit ca5b6ee took 82 minutes with no stop (D58).
    * - R18
      - The amplitude spread under mismatch: 180.2 to 216.0 mVpp over 8
        samples at tt, about 4.9% (1 sigma), mostly from the detector's

@@ -49,7 +49,7 @@ READY (`make ready2k`, doc/ready2k.md).
 ## Results
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit 5a2aeba, on the schematic (transistors; the
+of .ci/run at commit ca5b6ee, on the schematic (transistors; the
 detector's schematic without wire loads inside the whole circuit), the
 model row from the real-number model. The full table with every corner
 is written into build/signoff/quadsine/spec/table.md. The drawn detector
@@ -69,17 +69,17 @@ input's at tt, ss_cold and ff_hot, extracted).
 | supply current at 200 kHz, uA | at most 100 (tt) | 84.7 |  |  |
 | power-down current, nA | at most 200 | 4.54 | 0.70 | 149.41 |
 | spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.5 |  |  |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.687 |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.692 |
 | f at VTUNE 1.0 V, kHz | at least 200 | 334 | 247 | 444 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
 | model against transistors, settling, % (model) | at most 20 (tt) | 0.79 |  |  |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 195.8 to 207.4 | | |
-| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.14 to 0.67 | | |
-| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.01 to 0.32 | | |
-| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.87 | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 (sample 3 void, stop) | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 196.5 to 208.2 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.67 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.02 to 0.32 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.81 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 | | |
 
 The start at the bottom of the range, read before READY, runs outside CI
 (`make ready2k`, about three hours of one core a corner; doc/ready2k.md,
@@ -89,11 +89,6 @@ runs of commit 22ed906):
 |---|---|---|---|---|
 | f of the start run before READY, kHz | 2 to 2.2 (bench) | 2.061 | 2.068 | 2.155 |
 | amplitude error over the 4 periods before READY, % | at most 8 (project row) | 0.70 | 2.10 | 1.80 |
-
-"void (stop)": the run reported an ngspice stop ('timestep too small'),
-and the sign-off gives such a run no value even where its rerun at a
-smaller step finished (doc/design-notes.md, D52, D56); that row is in
-signoff/pending.
 
 The whole circuit from EN at tt, 20 kHz, with the 5% VREF step 40
 periods after release (doc/wake_tt.png, from the osc20k final run at tt
@@ -150,15 +145,16 @@ Things the benches do that a reader must know:
 - The pd bench reads the supply current of each block through a copy of
   taco and quadsine with a 0 V source in each block's supply
   (benches/supply_probe.py, made by `make all`).
-- A corner's final run takes the VTUNE that trim trials found at that
-  corner (VTUNE_TRIM in benches/osc.py), with the sequencer in d_cosim.
-  A mismatch sample, whose f moved by -12 to +8% at the typical VTUNE, is
-  trimmed first by trial runs that read f once the amplitude has
-  settled. Trials and a sample's final run take RST from a source
-  falling 66 us after EN and run without d_cosim (benches/seq_trial.sp),
-  with the same transistors; the sequencer in d_cosim draws no mismatch.
-  No amplitude is printed unless the final run's f is within 2% of the
-  target.
+- VTUNE is set by trim trials, runs that read f once the amplitude has
+  settled. Trials take RST from a source and run without d_cosim
+  (benches/seq_trial.sp), with the same transistors as the final run,
+  which runs the sequencer in d_cosim. The final runs take the VTUNE that
+  the trials found at each corner and for each mismatch sample by its
+  seed (benches/osc.py, VTUNE_TRIM and VTUNE_SAMPLE); a run with none on
+  record is trimmed first. At the typical corner's first guess the
+  samples' f lay 12% below to 8% above the typical f (CI run of commit
+  22ed906). No amplitude is printed unless the
+  final run's f is within 2% of the target.
 - Every simulation runs with reltol 1e-4 and abstol 1e-11 (10 pA), and
   with gear but for the two runs at the bottom of the range below.
   With ngspice's default abstol the whole-circuit runs stopped with
@@ -187,15 +183,19 @@ Things the benches do that a reader must know:
   sequencer's release, in backward Euler as osc2k, with RST from a
   source and a largest step of 1 us (f is under 1 kHz there).
 - Trials end 16 periods after release at 20 kHz (24 at 200 kHz) and read
-  f over their last 6; the final run steps VREF 30 periods after release
-  at 20 kHz and 50 at 200 kHz, and the settled figures take the 10 cycles
-  before the step.
+  f over their last 6; the final run steps VREF 40 periods after release
+  at 20 kHz and 60 at 200 kHz, and its settled figures take the 20 cycles
+  before the step. A mismatch sample's run has no step and ends 30
+  periods after release at 20 kHz and 50 at 200 kHz; its settled figures
+  take the last 10 cycles.
 - Each ngspice run prints its accepted timepoints, and CI prints them with
   each bench's time (scripts/bench_times.py). In the clean-clone run of
-  .ci/run on 8 cores at commit 5a2aeba (73 minutes in all) an osc20k
-  bench at tt took 70,951 accepted timepoints, an osc200k bench 62,911
-  and a tune bench 244,668, most of it its 20 ms tune_lo run (28 minutes
-  of one core). A start run to READY (`make ready2k` at commit 22ed906, three
+  .ci/run on 8 cores at commit ca5b6ee (82 minutes in all, 593 minutes of
+  user time) an osc20k bench at tt took 56,003 accepted timepoints (1,341
+  s), a mismatch sample's 34,600 to 34,950, an osc200k bench 47,812 and
+  its samples 35,643 to 35,915, the ripple bench 82,288 (2,514 s, the
+  longest) and a tune bench about 38,000. CI must finish within 120
+  minutes. A start run to READY (`make ready2k` at commit 22ed906, three
   corners at once beside a whole .ci/run) took 459,319, 459,556 and
   422,612 accepted timepoints at tt, ss_cold and ff_hot, about 3.3
   hours of one core each.

@@ -32,10 +32,8 @@ through 100 Ohm.
 ## Parameters
 
 Figures from `signoff run signoff/quadsine.toml` in the clean-clone run
-of .ci/run at commit 5a2aeba, on the schematic, except the model row
-(real-number model against the transistors). "void (stop)" marks a run
-that reported an ngspice stop and so has no value (design notes D52).
-The sign-off's table with every corner is
+of .ci/run at commit ca5b6ee, on the schematic, except the model row
+(real-number model against the transistors). The sign-off's table with every corner is
 build/signoff/quadsine/spec/table.md.
 
 | figure | limit | tt | ss_cold | ff_hot |
@@ -50,17 +48,17 @@ build/signoff/quadsine/spec/table.md.
 | supply current at 200 kHz, uA | at most 100 (tt) | 84.7 |  |  |
 | power-down current, nA | at most 200 | 4.54 | 0.70 | 149.41 |
 | spur with 50 mVpp of 1 MHz on VDD, dBc | at most -40 (tt) | -46.5 |  |  |
-| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.687 |
+| f at VTUNE 0.1 V, kHz | at most 2 | 0.0363 | 0.0155 | 0.692 |
 | f at VTUNE 1.0 V, kHz | at least 200 | 334 | 247 | 444 |
 | least HBT Vce at VTUNE 1.0 V, mV | at least 300 | 679 | 545 | 571 |
 | least phase margin of the local loops, deg | at least 45 | 59.4 | 63.7 | 55.4 |
 | bias start-up to 90%, us | at most 20 | 0.09 | 0.11 | 0.25 |
 | model against transistors, settling, % (model) | at most 20 (tt) | 0.79 |  |  |
-| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 195.8 to 207.4 | | |
-| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.14 to 0.67 | | |
-| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.01 to 0.32 | | |
-| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.87 | | |
-| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 (sample 3 void, stop) | | |
+| amplitude at 20 kHz, 8 mismatch samples, mVpp | 184 to 216 | 196.5 to 208.2 | | |
+| THD at 20 kHz, 8 mismatch samples, % | at most 1.5 | 0.13 to 0.67 | | |
+| quadrature error at 20 kHz, 8 mismatch samples, deg | at most 3 | 0.02 to 0.32 | | |
+| EN to within 5%, 20 kHz, 8 mismatch samples, ms | at most 2 | 0.30 to 0.81 | | |
+| amplitude at 200 kHz, 8 mismatch samples, mVpp | 184 to 216 | 194.9 to 205.5 | | |
 | passive area (cap_cmim and rsil), um2 | project goal at most 31,000 | 36,155 | | |
 
 The start at the bottom of the range, read before READY (`make

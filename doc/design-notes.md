@@ -852,3 +852,50 @@ and left signoff/pending. In the clean-clone run of .ci/run at 22ed906,
 beside those three runs (11 ngspice runs on 8 cores), the tune bench took
 4,985 s at tt against its 90 minutes; in the run of 5a2aeba its tune_lo
 took 28 minutes.
+
+D58. CI did not finish within its 7,200 s. The clean-clone run of .ci/run
+at commit 22ed906 took 195 minutes beside `make ready2k`'s three runs and
+1,005 minutes of user time, so at least 126 minutes on 8 cores with
+nothing beside it; the run of 18d9712, with the same benches, was stopped
+at 7,200 s. Of its accepted timepoints the tune bench took 734,000 (each
+20 ms tune_lo run 231,000 at the 0.1 us step), the osc20k and osc200k
+benches 697,000 and 699,000, of which 345,000 in trim trials, the ripple
+bench 97,000 and the detector's det bench 193,000. Changes:
+- tune_lo takes RST from a source falling 66 us after EN, with no clock
+  and no d_cosim, and a largest step of 1 us in backward Euler: f is 15 Hz
+  to 0.7 kHz there, so 1 us is under a 1000th of a period. Scratch runs
+  (signoff sim signoff/quadsine.toml tune, three corners at once, commit
+  7df21fa): 24,814, 25,250 and 24,443 accepted timepoints (428, 424, 411
+  s) at tt, ss_cold and ff_hot, the analog RST falling 8.486, 17.61 and
+  0.1634 ms after EN (8.474, 17.6 and 0.1628 ms in the run of 22ed906).
+  tune_hi with RST from a source stopped with 'timestep too small' at
+  ff_hot, 2.2 us after EN, so it keeps the sequencer in d_cosim.
+- The final runs take the VTUNE that the trim trials of the run of
+  22ed906 computed, at each corner and for each mismatch sample by the
+  seed of its model header, so CI runs no trial; a run with none on
+  record is trimmed as before. The stop of D32 and D56 moves with a run's
+  trajectory: a first version (commit 7df21fa) started the samples'
+  trials from the typical corner's trim and gave the samples' final runs
+  RST from a source, and in its clean-clone run of .ci/run, stopped after
+  25 minutes, sample 2's 20 kHz final run stopped at 1.025 ms and sample
+  8's 20 kHz trial at 0.525 ms, where the runs of 22ed906 had no stop. With
+  the VTUNE as computed, each final run takes the steps of that run's
+  final run, which no stop voided.
+- A mismatch sample's run ends 30 periods after release at 20 kHz and 50
+  at 200 kHz (was 40 and 60, at its VREF step), its settled figures over
+  the last 10 cycles: the slowest sample settled 0.87 ms after EN (17
+  periods) in the run of 22ed906, and its window now opens 20 periods
+  after release. The corners keep the step at 40 and 60 periods and 20
+  cycles.
+Clean-clone run of .ci/run at commit ca5b6ee on 8 cores: 82 minutes in
+all, 593 minutes of user time (1,005 at 22ed906). No run stopped. Every
+corner's figure equals that of the run of 22ed906 to the printed digit
+but f at VTUNE 0.1 V (0.0363, 0.0155 and 0.692 kHz at tt, ss_cold and
+ff_hot). Over the 8 samples: 196.5 to 208.2 mVpp, THD 0.13 to 0.67%,
+0.02 to 0.32 deg and settling in 0.30 to 0.81 ms at 20 kHz, and 194.9 to
+205.5 mVpp at 200 kHz, where sample 3 now has a figure, so amp_200k_mc is
+met and left signoff/pending. The sign-off also asked for the pending
+row flatness_model to go, since a stretch row not measured fails
+nothing; the part 'sweep' keeps it listed. The ripple bench, 2,514 s and
+the longest run, was the last to start; the benches now stand in
+signoff/quadsine.toml with the longest first (ripple, model, tune).
