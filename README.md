@@ -151,10 +151,12 @@ Things the benches do that a reader must know:
   which runs the sequencer in d_cosim. The final runs take the VTUNE that
   the trials found at each corner and for each mismatch sample by its
   seed (benches/osc.py, VTUNE_TRIM and VTUNE_SAMPLE); a run with none on
-  record is trimmed first. At the typical corner's first guess the
-  samples' f lay 12% below to 8% above the typical f (CI run of commit
-  22ed906). No amplitude is printed unless the
-  final run's f is within 2% of the target.
+  record is trimmed first, so after a change of circuit the entries are
+  found anew by trials (the final run's deck holds the VTUNE they
+  computed). At the typical corner's first guess the samples' f lay 12%
+  below to 8% above the typical f (CI run of commit 22ed906). No
+  amplitude is printed unless the final run's f is within 2% of the
+  target.
 - Every simulation runs with reltol 1e-4 and abstol 1e-11 (10 pA), and
   with gear but for the two runs at the bottom of the range below.
   With ngspice's default abstol the whole-circuit runs stopped with

@@ -897,5 +897,7 @@ ff_hot). Over the 8 samples: 196.5 to 208.2 mVpp, THD 0.13 to 0.67%,
 met and left signoff/pending. The sign-off also asked for the pending
 row flatness_model to go, since a stretch row not measured fails
 nothing; the part 'sweep' keeps it listed. The ripple bench, 2,514 s and
-the longest run, was the last to start; the benches now stand in
-signoff/quadsine.toml with the longest first (ripple, model, tune).
+the longest run, started 40 minutes into the run, after the osc20k and
+osc200k points: the sign-off starts them in the order of the rows, not
+of the benches in signoff/quadsine.toml (a run with the benches
+reordered started the osc20k points first all the same).
