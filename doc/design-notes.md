@@ -864,8 +864,9 @@ bench 97,000 and the detector's det bench 193,000. Changes:
 - tune_lo takes RST from a source falling 66 us after EN, with no clock
   and no d_cosim, and a largest step of 1 us in backward Euler: f is 15 Hz
   to 0.7 kHz there, so 1 us is under a 1000th of a period. Scratch runs
-  (signoff sim signoff/quadsine.toml tune, three corners at once, commit
-  7df21fa): 24,814, 25,250 and 24,443 accepted timepoints (428, 424, 411
+  (signoff sim signoff/quadsine.toml tune, three corners at once, a
+  scratch tree whose tune_lo deck commit 7df21fa keeps; its tune_hi also
+  took RST from a source): 24,814, 25,250 and 24,443 accepted timepoints (428, 424, 411
   s) at tt, ss_cold and ff_hot, the analog RST falling 8.486, 17.61 and
   0.1634 ms after EN (8.474, 17.6 and 0.1628 ms in the run of 22ed906).
   tune_hi with RST from a source stopped with 'timestep too small' at
